@@ -1,0 +1,42 @@
+* fixture: sensor, clock, bias, static pins and ADC load around lq_top
+* Every bench includes this file and sets its own stimulus parameters after it.
+.include ../cells/lq_top.spice
+.include ../cells/lq_filter.spice
+.include ../cells/lq_biquad1.spice
+.include ../cells/lq_biquad2.spice
+
+.param fs=50k tclk=20u tramp=5u ten=10u en=1 trim_code=0
+.param iin_dc=0 iin_amp=0 fin=1k tsig=0 istep=0 tstep=1
+
+* supplies ramp from zero so the operating point at t = 0 is trivial
+VDDA VDDA 0 pwl(0 0 {tramp} {vdd})
+VDDD VDDD 0 pwl(0 0 {tramp} {vddd})
+VMID VMID 0 pwl(0 0 {tramp} {vdd/2})
+
+* sensor: ideal current into IIN, 100 Mohm and 10 pF to VMID
+* The 1 kohm in series with the sensor capacitance sits at 16 MHz, far above the band. With an
+* ideal 10 pF on IIN, ngspice's time step collapsed there at clock edges.
+IDC VMID IIN dc {iin_dc}
+ISIN VMID IIN sin(0 {iin_amp} {fin} {tsig})
+ISTEP VMID IIN pwl(0 0 {tstep} 0 {tstep+10n} {istep})
+RSENSOR IIN VMID 100meg
+CSENSOR IIN NSENSOR 10p
+RSENSOR_ESR NSENSOR VMID 1k
+
+* clock with 10 ns edges, first rising edge at tclk
+VCLK CLK 0 pulse(0 {vddd} {tclk} 10n 10n {0.5/fs-10n} {1/fs})
+IBIAS VDDA IBIAS 1u
+
+* static pins: enable and the sign-magnitude trim code
+VEN EN 0 pwl(0 0 {ten} 0 {ten+10n} {vddd*en})
+VT4 TRIM4 0 {vddd*(1-sgn(trim_code))/2*abs(sgn(trim_code))}
+VT3 TRIM3 0 {vddd*(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16))}
+VT2 TRIM2 0 {vddd*(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8))}
+VT1 TRIM1 0 {vddd*(floor(abs(trim_code)/2)-2*floor(abs(trim_code)/4))}
+VT0 TRIM0 0 {vddd*(abs(trim_code)-2*floor(abs(trim_code)/2))}
+
+* ADC load: 400 kohm to mid-supply and 2 pF of sampling capacitance
+RADC IOUT VMID 400k
+CADC IOUT 0 2p
+
+XTOP VDDA VDDD 0 IIN IOUT IBIAS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 lq_top

@@ -1,0 +1,88 @@
+* stab_sections: the macro with every loop break brought out for a loop-gain probe
+* Copies of lq_biquad1, lq_biquad2, lq_filter, lq_top and lq_bias; only the breaks differ, so
+* keep them in step with the originals.
+
+* YR is lq_coef's Y port (the reader and every mirror on y), Y keeps x and D1's output
+.subckt stab_biquad1 VDDA VSS Y YR S1 S2 NY NS1 NS2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B
+XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.5
+XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2
+XC VDDA VSS YR S1 S2 NY NS1 NS2 VBN VBNC VBPC lq_coef1
+.ends stab_biquad1
+
+.subckt stab_biquad2 VDDA VSS Y YR S1 S2 OUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B
+XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2
+XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.4
+XC VDDA VSS YR S1 S2 OUT VBN VBNC VBPC lq_coef2
+.ends stab_biquad2
+
+.subckt stab_filter VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB
+XIB VDDA VSS IIN X VBN VBNC VBPC lq_inbuf
+XSH VDDA VSS X Y1 S11 S21 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_sh
+XB1 VDDA VSS Y1 YR1 S11 S21 Y2 S12 S22 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B stab_biquad1
+XB2 VDDA VSS Y2 YR2 S12 S22 O VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B stab_biquad2
+XOB VDDA VSS O IOUT VBN VBNC VBPC P1 P1B P1D lq_outbuf
+.ends stab_filter
+
+.subckt stab_top VDDA VDDD VSS IIN IOUT IBIAS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Y1 YR1 Y2 YR2 VBN VBNR
+XRAIL VDDA VSS VDDC lq_drvrail
+
+* VDDD to VDDC shifters
+XLCLK VDDD VDDC VSS CLK CLKH lq_lvlup
+XLEN VDDD VDDC VSS EN ENH lq_lvlup
+XLT4 VDDD VDDC VSS TRIM4 T4 lq_lvlup
+XLT3 VDDD VDDC VSS TRIM3 T3 lq_lvlup
+XLT2 VDDD VDDC VSS TRIM2 T2 lq_lvlup
+XLT1 VDDD VDDC VSS TRIM1 T1 lq_lvlup
+XLT0 VDDD VDDC VSS TRIM0 T0 lq_lvlup
+
+XCK VDDC VSS CLKH ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_clkgen
+XBI VDDA VSS VDDC IBIAS ENH VBN VBNR VBNC VBPC stab_bias
+XF VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
+XDAC VDDA VSS VDDC ENH VBN VBNC VBPC T4 T3 T2 T1 T0 IOUT lq_trimdac
+.ends stab_top
+
+.subckt stab_bias VDDA VSS VDDC IBIAS EN VBN VBNR VBNC VBPC
+
+* enable, VDDC logic
+XE1 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XE2 ENB EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* reference diode, one J unit at 1 uA
+XR IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* 2 uA into the PMOS mirror, cut when EN is low
+XRA NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRB NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRS PG EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPA PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* VBN: 4 uA into a cascoded replica of four J units
+* VBNR is the replica's drain, VBN its gates and the line
+XPN1 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN2 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN3 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN4 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB1 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNB2 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNB3 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNB4 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XKB VBNR VBNC NB VSS sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* VBNC: 2 uA into a long diode, about V_GS(J) + 0.4 V, so every J keeps 0.6 V across it
+XPC1 VBNC PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPC2 VBNC PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNC VBNC VBNC NC VSS sg13_hv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNCS NC EN VSS VSS sg13_hv_nmos w=2u l=0.6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* VBPC: a low-W/L PMOS diode at 2 uA, VDDA - |V_T| - 0.65 V, tracks the memories' threshold
+XPP VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNP1 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNP2 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNPS VBPC EN NP VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* parked: VBN to VSS, cascode gates to VDDC (no gate then sees more than VDDC)
+XK1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK2 VBNC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK3 VBPC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends stab_bias

@@ -1,0 +1,23 @@
+* lq_inbuf: input current buffer, class A at m = 0.3, gain k = 0.5 (inverting)
+* IIN sits on a cascoded PMOS diode of two 1.7 uA units; one more unit repeats half the input at OUT.
+.subckt lq_inbuf VDDA VSS IIN OUT VBN VBNC VBPC
+
+* input diode, 2 x 1.7 uA, Vov 0.28 V; 1/gm about 40 kohm at IIN
+XMA NI IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
+XMB NI IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
+XCI IIN VBPC NI VDDA sg13_hv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.7u ps=36.7u
+* sinks from one J unit so the 2:1 ratio holds; NMOS current does not scale with W here
+XJIA NJI VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+XJIB NJI VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+XKI IIN VBNC NJI VSS sg13_hv_nmos w=3.4u l=1u ad=1.16p as=1.16p pd=7.48u ps=7.48u
+
+* output, one unit: k = 0.5
+XMO NO IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
+XCO OUT VBPC NO VDDA sg13_hv_pmos w=9u l=1u ad=3.06p as=3.06p pd=19.7u ps=19.7u
+XJO NJO VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+XKO OUT VBNC NJO VSS sg13_hv_nmos w=1.7u l=1u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+
+* estimated wire loads
+XW1 IIN VSS cparasitic c=20f
+XW2 OUT VSS cparasitic c=10f
+.ends lq_inbuf

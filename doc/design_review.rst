@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan, and again after a second reading of the plan. Each row below is a case that held, the fix
+the design carries, and the run or test that covers it. Status names the run that last showed it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - y to s1 built as one mirror makes the b1 loop regenerative; with equal poles both phase-1
+       loops ring (19.5° and 30° margin).
+     - high
+     - y to s1 is two mirror stages (reader, then the inverting mirror in ``lq_coef1``/``lq_coef2``);
+       the y reader carries a MIM capacitor that makes it the dominant pole.
+     - ``stab`` (loop_pm) at every corner; ``step`` (DC gain +1) and ``gain`` prove the signs.
+   * - R2
+     - A loop margin taken at uniform bias hides the worst state, where a section's copiers sit
+       at opposite extremes.
+     - high
+     - ``stab`` freezes phase 1 at a DC input of +1 µA and of −1 µA.
+     - ``stab``, printed once a loop and state.
+   * - R3
+     - Untrimmed offset too close to the ±112.5 nA bar once the 16-sample scatter is counted.
+     - high
+     - Every DC-path sink is built from identical J units (an NMOS does not scale with width at
+       these sizes; a 2:1 pair of widths gave 5 % of ratio error and −340 nA of output offset in
+       the first cut); charge injection cancelled by half-size dummies.
+     - ``trim`` over 16 samples.
+   * - R4
+     - A trim code picked from the nominal LSB misses 15 nA for a +104 nA sample with a 9 nA LSB
+       and a low 7-to-8 carry; the held budget was incomplete.
+     - high
+     - Closed-loop search in one ngspice process a sample (``lq.trim``): read at code 0, pick,
+       read, step by one until the residual changes sign, keep the best.
+     - ``trim`` (offset_trimmed, offset_held, dac_step_na); ``tests/test_trim.py`` on the
+       9 nA, low-carry case.
+   * - R5
+     - At 3.6 V every clock-generator and shifter gate sees 3.6 V, above the 3.3 V rating.
+     - high
+     - Gate drivers run from ``lq_drvrail`` (VDDC clamped below 3.3 V); rail-to-rail gates use
+       L ≥ 0.6 µm NMOS and 0.5 µm PMOS.
+     - Own row ``device_volts`` at fast_hot, enabled and with EN low.
+   * - R6
+     - The sample instant was written two ways, one of them in the tracking phase.
+     - medium
+     - One definition: 0.45 T after the CLK falling edge, in the fixture and in ``lq.measure``.
+     - ``lq.measure.check_phase`` refuses a record sampled off that phase; tests on swapped edges.
+   * - R7
+     - Block budgets assumed k = 1 would fit.
+     - low
+     - k = 0.5 in the first cut.
+     - ``idd``.
+   * - R8
+     - D2's copier as the dominant pole does not serve the b1 loop.
+     - medium
+     - The y reader, common to both loops, is the dominant pole.
+     - ``stab``.
+   * - R9
+     - Headroom budgeted at slow_cold only; a PMOS cascode into a PMOS diode is tightest at
+       fast_hot.
+     - high
+     - VBPC from a PMOS replica in ``lq_bias`` that tracks V_Tp; memory V_ov about 0.28 V,
+       cascodes about 0.1 V.
+     - ``gain`` and ``thd`` at fast_hot and slow_cold.
+   * - R10
+     - CI estimate of 58 to 90 minutes on 8 cores.
+     - high
+     - Held reads inside the trim process; fixed record lengths; the transient's print step is
+       0.5 µs, since ngspice caps its time step at the print step and 50 ns made the run three
+       times slower.
+     - CI time table in the README.
+   * - R11
+     - IBIAS alone charges the J-source gate lines too slowly for 50 µs.
+     - medium
+     - ``lq_bias`` drives its lines from a 4 µA mirror.
+     - ``startup``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - EN tied high while VDDD rises leaves lq_ctrl unreset; a READY counter that starts at 48 or
+       above asserts READY while bias and filter still settle.
+     - high
+     - Not built yet. lq_ctrl's requirement (power-on reset combined with EN, a test that powers
+       up with EN high and random register states) is written into its pending row.
+     - ``lq_ctrl`` in signoff/pending.
+   * - S2
+     - An EN synchroniser on CLK in front of the bias delays start-up past 50 µs at 25 kHz.
+     - high
+     - lq_bias and the clock generator take the shifted EN directly; no logic sits in the
+       enable path. lq_ctrl, when built, may gate only the clock and READY.
+     - ``startup`` from the EN edge at 25 kHz (pending: the macro deck does not run yet).
+   * - S3
+     - Breaking the b1 and b2 loops one at a time leaves the other closed and reports a margin
+       near 82° for a loop that really has 30°.
+     - high
+     - ``stab`` breaks each section once, between the y node and the reader, with both
+       branches closed behind it, and prints the DC loop gain (4.75 and 3.75 expected).
+     - ``stab`` (pending: its transient runs the whole macro).
+   * - S4
+     - EN low at 3.6 V with the clock parked low keeps φ2 on, so a PMOS switch with its gate at
+       VSS sits beside a memory node pulled towards VDDA.
+     - high
+     - Parked state: every phase output of lq_clkgen is high (VDDC), so every switch is off;
+       lq_bias parks VBN at VSS and VBNC, VBPC at VDDC; VDDC stays one threshold below VDDA.
+     - ``devices`` with EN low at fast_hot (pending: the macro deck does not run yet).

@@ -1,0 +1,1 @@
+"""lattice-quarter benches: measurement, ideal response, trim search and ngspice driver."""

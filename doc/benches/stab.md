@@ -1,0 +1,103 @@
+# Loop stability bench (stab)
+
+`benches/stab.sp` measures the loop gain of every small-signal feedback loop of the macro with
+phase 1 frozen, and prints its phase margin for the `loop_pm` row (45° minimum). In phase 1 every
+differentiator is transparent, so each section's y feeds back on itself without a delay
+(Architecture and budgets, section 1). Both of a section's loops, b1 through the inverting mirror
+and D1's copier and b2 through D2's copier and D1's copier, start at the y reader, so one break at
+the reader measures both together. The deck also breaks the cascoded VBN replica in lq_bias, the
+one loop outside the signal path whose second pole is not trivially far away.
+
+## Frozen state
+
+A phase-1 state is an operating point only once every memory gate (M1 of each lq_diff and of the
+S/H, net `G1`) has a defined voltage, because these gates float while they hold. We get the held
+voltages from the circuit itself and then pin them:
+
+1. A transient of 16 clock cycles at 50 kHz with the sensor at the DC input (+1 µA, then −1 µA)
+   and the real clock generator. Supplies and sensor ramp from zero, as in the fixture. Each `G1`
+   is read 0.45 T after the last rising CLK edge, late in phase 1, when it holds the value sampled
+   at the end of the preceding phase 2, charge injection included.
+2. The deck is reset with CLK held high (P1 and P1D active, P2 inactive through the clock
+   generator), all pins at their running levels, and each `G1` tied to its held voltage through a
+   resistor of 1 MΩ at DC and 1e12 Ω in the AC sweep (ngspice's `ac=` resistance). During the
+   transient the same resistor is 1e20 Ω, so it does not load the gate.
+3. The clock generator and the level shifters defeat ngspice's Newton search for an operating point
+   (gmin and source stepping both fail on them). The frozen operating point is therefore the end of
+   a 120 µs transient from zero with the sources ramped over 5 µs (`optran`), long enough for the
+   clock generator's init phase to end. It is not refined by a Newton step, so any node that has
+   not settled by then would be off.
+
+Sixteen cycles leave the filter within about 1 % of its DC state. The held voltages are then within
+a few millivolts, which moves the frozen branch currents by a few percent at most and the phase
+margin by well under a degree.
+
+Note that at a DC input each differentiator's output is zero, so its copier carries exactly its
+bias I_B in the frozen state. What the ±1 µA states move are the memories (0.5 and 1.5 of I_B), the
+y readers (1 µA ± 0.5 µA in sec1, 1.33 µA ± 0.5 µA in sec2), the inverting mirrors and every
+coefficient branch. The y reader is the dominant pole of both loops, so the state with the larger
+reader current has the higher unity-gain frequency and the smaller margin: +1 µA for sec1 and
+−1 µA for sec2, whose y has the opposite sign. A copier far from its bias only occurs in a
+transient (a step, or a tone near fs/2), which a frozen DC state can't show.
+
+## Breaks and probe
+
+Each loop k is opened once, between net `A<k>` (the side the loop's signal returns to) and net
+`B<k>` (the side that reads it). The bench's own copies of the biquads, filter, macro and bias in
+`benches/stab_sections.sp` bring both nets out. They match lq_biquad1, lq_biquad2, lq_filter,
+lq_top and lq_bias except for the break, and must be kept in step with them.
+
+| loop | `A` | `B` | expected DC loop gain |
+|---|---|---|---|
+| 1, sec1 | Y: x and D1's output | YR: lq_coef1's Y port, the reader and every mirror on y | b1 + b2 = 4.75 |
+| 2, sec2 | Y: x (sec1's y) and D1's output | YR: lq_coef2's Y port | b1 + b2 = 3.75 |
+| 3, bias | VBNR: drains of the 4 µA PMOS sources and of the replica's cascode | VBN: the replica's gates and the whole VBN line | large |
+
+The probe is Middlebrook's double injection at one point. A 0 V source `VP<k>` from `B` to `A`
+carries the voltage injection, and a 0 A source `IP<k>` into `A` the current injection. Two AC
+sweeps (100 Hz to 1 GHz, 20 points a decade) give
+
+    Tv = −v(A)/v(B)              with VP at 1 V AC
+    Ti = i_A/i_B = (1 − j)/j     with IP at 1 A AC, j the current from A into B through VP
+
+and the loop gain is T = (Tv·Ti − 1)/(Tv + Ti + 2). This is exact for a loop with any loading on
+either side of the break and with reverse transmission through it. A positive real T at low
+frequency is negative feedback. A sign error in the loop (review finding R1) shows up as a negative
+`dc_loop_gain`, and a break in the wrong place as a gain other than 4.75 or 3.75.
+
+Each `ac` runs its own operating point, so the bench runs 12 of them (3 loops, 2 injections,
+2 inputs).
+
+## Figures
+
+For each loop and input the bench prints a label line, `loop <name> at <input> A`, and then:
+
+| figure | meaning |
+|---|---|
+| `dc_loop_gain` | real part of T at 100 Hz |
+| `ugf_hz` | first frequency where \|T\| falls through 1 |
+| `pm_deg` | 180° plus the phase of T at `ugf_hz`, judged against 45° |
+
+The transient also prints the held gate voltages `held_sh`, `held_11`, `held_12`, `held_21` and
+`held_22` (S/H, sec1 D1 and D2, sec2 D1 and D2), which no row judges. A measurement that fails
+leaves its figure unprinted and ngspice reports an error, which voids the run.
+
+## Loops not broken here
+
+- Every cascoded diode (the y readers, the inverting mirrors, the buffers' inputs, a copier through
+  its closed gate switch) is a local two-node loop. Its dominant pole is the diode's gate node and
+  its second pole the cascode's source node, tens of femtofarads at a transconductance of several
+  µS, far above the unity-gain frequency set by the gate node. The y reader's own loop stays closed
+  on the `B` side of the section break and is part of what that measurement sees.
+- lq_drvrail is a PMOS diode with a bleed and its decoupling, with no regulation loop.
+- The latches in lq_clkgen and lq_lvlup are regenerative by design and have no small-signal margin.
+
+## Results
+
+| loop | input | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| sec1 | +1 µA | | | |
+| sec1 | −1 µA | | | |
+| sec2 | +1 µA | | | |
+| sec2 | −1 µA | | | |
+| bias | +1 µA | | | |

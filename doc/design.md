@@ -1,0 +1,69 @@
+# Design of the signal path
+
+## Scale and bias
+
+The first cut runs at internal scale k = 0.5: the input buffer halves the signal, the output
+buffer doubles it. At k = 0.5 the signal path needs about 83 µA against the 160 µA limit, and
+the input-referred noise estimate (5 nA rms budget) still leaves the 40 dB range; k = 0.75 or 1
+stays available if the model's noise estimate asks for it.
+
+Each differentiator is biased at twice its input node's step peak (m = 0.5), taken from the
+architecture's node swings at k = 0.5:
+
+| Node | Step peak per µA in | Peak at k = 0.5 | Bias I_B |
+|---|---|---|---|
+| sec1 s1 | 3.51 | 1.76 µA | 3.5 µA |
+| sec1 s2 | 2.00 | 1.00 µA | 2.0 µA |
+| sec2 s1 | 1.92 | 0.96 µA | 2.0 µA |
+| sec2 s2 | 3.39 | 1.70 µA | 3.4 µA |
+
+The y readers run at m = 0.5 too, which sets the unit current of each section's mirrors
+(0.25 µA in sec1, 1/3 µA in sec2, four units a reader). Both buffers run at m = 0.3.
+
+Every PMOS that carries signal sits at V_ov ≈ 0.28 V (W/L ≈ I/0.75 µA at tt) under a cascode
+at about 0.1 V. NMOS sinks are J units of W = 1 µm, L = 10 µm at 1 µA (V_ov ≈ 0.5 V for
+matching), or longer units for smaller currents. A ratio of sinks is always a count of identical
+units, because the hv NMOS current does not scale with width at these sizes.
+
+## Differentiator
+
+`lq_diff` gives out(n) = in(n−1) − in(n). The input node always holds one diode:
+
+- Phase 2: the memory M1 is a diode on the input node and samples I_B − in(n). The copier's
+  drain is steered to a dump, a replica of the diode node, so its held current does not load
+  the node.
+- Phase 1: M1 holds; the copier M5 is the diode on the node and takes I_B + in(n−1) − in(n),
+  which M11 repeats at the output.
+
+The copier's drain joins the input node when phase 1 starts, together with its gate switch, and
+leaves it just after phase 2 has started, once M1 is a diode again. The steering pairs always close
+one switch before opening the other. Gate switches are 0.3/0.5 µm PMOS with half-size dummies on
+the complementary phase; with 0.5 pF of memory gate per µA of bias the switch charge leaves a
+gain error near 0.04 % (one cell, tt, scratch testbench with ideal phases).
+
+The S/H is the same cell with its input switched: it reaches M1 only in phase 2 and goes to the
+dump in phase 1, so the copier gives +in(n−1) through the next phase 1 and holds it in phase 2.
+
+## Sections and signs
+
+Every mirror and copier stage inverts, and the differentiator's direct path is −1. So y to s1
+(+b1) takes two stages: the reader and an inverting mirror. y to s2 (−b2) and y to the next
+section take one. sec2 therefore receives −y1, and the output buffer receives −y2 and inverts
+once more. With the inverting input buffer the DC gain from IIN to IOUT is +1.
+
+In phase 1 y feeds back on itself through two loops that share the y reader. The reader's
+gate carries a MIM capacitor (5.4 pF in sec1, 3.75 pF in sec2) that makes it the dominant pole
+of both. The differentiators' copier nodes, at about 70 ns, and the inverting mirror, at about
+20 ns, stay well below it.
+
+## Clock phases
+
+All switches are PMOS: their nodes sit near VDDA − 1 V, where an NMOS switch would barely turn
+on. A switch is on when its phase signal's complement (P1B, P2B, P1DB, P2DB) is low. When EN is
+low every phase output is parked high, so every switch is off and no switch gate sits at VSS
+beside a node near VDDA.
+
+After enable, the clock generator holds an init phase of 30 to 60 µs in which every switch is
+closed. Each memory is then a diode on its own node and starts from the state that the input and
+the rising bias set, instead of from whatever it held. The filter then settles from its offset
+alone, within about 20 cycles.
