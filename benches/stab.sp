@@ -67,6 +67,11 @@ foreach input 1e-6 -1e-6
   alterparam rhold = 1e20
   reset
   tran 50n $&tstop
+  let tend = time[length(time)-1]
+  if tend < tstop - 1e-9
+    echo "Error: the transient stopped at $&tend s, short of $&tstop s"
+    quit 1
+  end
   unlet held_sh held_11 held_12 held_21 held_22
   meas tran held_sh find v(xtop.xf.xsh.g1) at=$&tread
   meas tran held_11 find v(xtop.xf.xb1.xd1.g1) at=$&tread
@@ -83,11 +88,11 @@ foreach input 1e-6 -1e-6
   alterparam rhold = 1e6
   reset
 
-  * The clock generator and the shifters defeat the usual operating-point search (gmin and
-  * source stepping). The frozen state is the end of a 120 us transient with the sources ramped
-  * over 5 us, long enough for the clock generator's init phase to end. reset clears this
-  * setting, so it follows every reset.
-  optran 0 0 0 100n 120u 5u
+  * The clock generator with its drive rail and shifters defeats the usual operating-point
+  * search (gmin and source stepping). The frozen state is the end of a 150 us transient from
+  * all nodes at zero, long enough for the clock generator's init phase to end. reset clears
+  * this setting, so it follows every reset.
+  optran 0 0 0 100n 150u 0
 
   foreach k 1 2 3
     * voltage injection

@@ -59,7 +59,7 @@ SEC1 = section(
     "sec1 coefficient mirrors in 0.25 uA units; y to s1 takes two stages so b1 keeps its sign")
 
 SEC2 = section(
-    "lq_coef2", "VDDA VSS Y S1 S2 OUT VBN VBNC VBPC", 1 / 3, 50,
+    "lq_coef2", "VDDA VSS Y S1 S2 OUT VBN VBNC VBPC", 1 / 3, 60,
     [("R", "Y", "Y", 4, "y reader, diode"),
      ("V", "Y", "INV", 4, "y to the inverting mirror"),
      ("I", "INV", "INV", 4, "inverting mirror, diode"),

@@ -52,7 +52,7 @@ section take one. sec2 therefore receives −y1, and the output buffer receives 
 once more. With the inverting input buffer the DC gain from IIN to IOUT is +1.
 
 In phase 1 y feeds back on itself through two loops that share the y reader. The reader's
-gate carries a MIM capacitor (5.4 pF in sec1, 3.75 pF in sec2) that makes it the dominant pole
+gate carries a MIM capacitor (5.4 pF in each section; sec2 needed as much as sec1 for 45° at −1 µA) that makes it the dominant pole
 of both. The differentiators' copier nodes, at about 70 ns, and the inverting mirror, at about
 20 ns, stay well below it.
 

@@ -14,31 +14,34 @@ A phase-1 state is an operating point only once every memory gate (M1 of each lq
 S/H, net `G1`) has a defined voltage, because these gates float while they hold. We get the held
 voltages from the circuit itself and then pin them:
 
-1. A transient of 16 clock cycles at 50 kHz with the sensor at the DC input (+1 µA, then −1 µA)
-   and the real clock generator. Supplies and sensor ramp from zero, as in the fixture. Each `G1`
-   is read 0.45 T after the last rising CLK edge, late in phase 1, when it holds the value sampled
-   at the end of the preceding phase 2, charge injection included.
+1. A transient of 16 clock cycles at 50 kHz with the sensor at the DC input (+1 µA, then −1 µA) and
+   the real clock generator. The supplies ramp from zero as in the fixture, and the sensor current
+   ramps with them so that it does not drive the input pin while the supply is down. Each `G1` is
+   read 0.45 T after the last rising CLK edge, late in phase 1, when it holds the value sampled at
+   the end of the preceding phase 2, charge injection included.
 2. The deck is reset with CLK held high (P1 and P1D active, P2 inactive through the clock
    generator), all pins at their running levels, and each `G1` tied to its held voltage through a
    resistor of 1 MΩ at DC and 1e12 Ω in the AC sweep (ngspice's `ac=` resistance). During the
    transient the same resistor is 1e20 Ω, so it does not load the gate.
-3. The clock generator and the level shifters defeat ngspice's Newton search for an operating point
-   (gmin and source stepping both fail on them). The frozen operating point is therefore the end of
-   a 120 µs transient from zero with the sources ramped over 5 µs (`optran`), long enough for the
-   clock generator's init phase to end. It is not refined by a Newton step, so any node that has
-   not settled by then would be off.
+3. The clock generator with its drive rail and shifters defeats ngspice's Newton search for an
+   operating point (gmin and source stepping both fail on it). The frozen operating point is
+   therefore the end of a 150 µs transient that starts with every node at zero and every source
+   at its value (`optran`), long enough for the clock generator's init phase to end. It is not
+   refined by a Newton step, so any node that has not settled by then would be off. Note that
+   ngspice evaluates the sources at t = 0 there and that its ramp option changed nothing in our
+   tests, so this is a hard power-on.
 
-Sixteen cycles leave the filter within about 1 % of its DC state. The held voltages are then within
-a few millivolts, which moves the frozen branch currents by a few percent at most and the phase
-margin by well under a degree.
+Sixteen cycles leave the step response within a few percent of its final value. That moves the
+frozen branch currents by a few percent and the phase margin by about a degree.
 
 Note that at a DC input each differentiator's output is zero, so its copier carries exactly its
 bias I_B in the frozen state. What the ±1 µA states move are the memories (0.5 and 1.5 of I_B), the
 y readers (1 µA ± 0.5 µA in sec1, 1.33 µA ± 0.5 µA in sec2), the inverting mirrors and every
 coefficient branch. The y reader is the dominant pole of both loops, so the state with the larger
 reader current has the higher unity-gain frequency and the smaller margin: +1 µA for sec1 and
-−1 µA for sec2, whose y has the opposite sign. A copier far from its bias only occurs in a
-transient (a step, or a tone near fs/2), which a frozen DC state can't show.
+−1 µA for sec2, whose y has the opposite sign. A copier moves away from I_B only in a transient.
+Frozen one sample after a full-scale step (−1 µA to +1 µA and back, the S/H holding the new input
+and the differentiators the old state), the margins came within about 2° of the DC states at tt.
 
 ## Breaks and probe
 
@@ -60,8 +63,8 @@ sweeps (100 Hz to 1 GHz, 20 points a decade) give
     Tv = −v(A)/v(B)              with VP at 1 V AC
     Ti = i_A/i_B = (1 − j)/j     with IP at 1 A AC, j the current from A into B through VP
 
-and the loop gain is T = (Tv·Ti − 1)/(Tv + Ti + 2). This is exact for a loop with any loading on
-either side of the break and with reverse transmission through it. A positive real T at low
+and the loop gain is T = (Tv·Ti − 1)/(Tv + Ti + 2), which accounts for the loading on both sides of
+the break and for reverse transmission through it. A positive real T at low
 frequency is negative feedback. A sign error in the loop (review finding R1) shows up as a negative
 `dc_loop_gain`, and a break in the wrong place as a gain other than 4.75 or 3.75.
 
@@ -80,7 +83,8 @@ For each loop and input the bench prints a label line, `loop <name> at <input> A
 
 The transient also prints the held gate voltages `held_sh`, `held_11`, `held_12`, `held_21` and
 `held_22` (S/H, sec1 D1 and D2, sec2 D1 and D2), which no row judges. A measurement that fails
-leaves its figure unprinted and ngspice reports an error, which voids the run.
+leaves its figure unprinted and ngspice reports an error, which voids the run. A transient that
+stops short of its end makes the deck print an error and quit with a nonzero status at once.
 
 ## Loops not broken here
 
@@ -90,14 +94,39 @@ leaves its figure unprinted and ngspice reports an error, which voids the run.
   µS, far above the unity-gain frequency set by the gate node. The y reader's own loop stays closed
   on the `B` side of the section break and is part of what that measurement sees.
 - lq_drvrail is a PMOS diode with a bleed and its decoupling, with no regulation loop.
-- The latches in lq_clkgen and lq_lvlup are regenerative by design and have no small-signal margin.
+- The cross-coupled NOR pair of lq_clkgen is regenerative by design (it makes the non-overlap) and
+  has no small-signal margin. lq_lvlup is a ratioed stage with no loop.
 
 ## Results
 
+The deck has not produced figures yet. Its transient stops with "timestep too small" like every
+transient of the whole macro (see the note "Whole-macro transients that stop with timestep too
+small"), and the hard power-on of step 3 stops the same way. The figures below come from a scratch
+variant of the deck, with the same breaks, probes and sweeps, in which
+
+- the phases are ideal sources at the drive rail's level (P1, P1D high and P2 low in the frozen
+  state), while the drive rail, the bias and the whole filter are the real cells,
+- the held voltages come from alternating phase-1 and phase-2 operating points (20 pairs, copier
+  gates held in phase 2 and memory gates in phase 1) in place of the transient, which settles the
+  filter at the DC input the way the clock does, less the switch charge,
+- the frozen operating point is found by Newton's method.
+
+Replacing the AC hold resistance of 1e12 Ω by 1e9 Ω or 1e11 Ω changed no margin or unity-gain
+frequency in the fourth digit. Phase margin, unity-gain frequency and the real part of T at 100 Hz:
+
 | loop | input | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| sec1 | +1 µA | | | |
-| sec1 | −1 µA | | | |
-| sec2 | +1 µA | | | |
-| sec2 | −1 µA | | | |
-| bias | +1 µA | | | |
+| sec1 | +1 µA | 55.6°, 1.14 MHz, 4.748 | 55.3°, 1.31 MHz, 4.749 | 55.3°, 1.02 MHz, 4.743 |
+| sec1 | −1 µA | 76.1°, 0.64 MHz, 4.747 | 76.3°, 0.73 MHz, 4.749 | 75.8°, 0.58 MHz, 4.737 |
+| sec2 | +1 µA | 59.6°, 0.99 MHz, 3.749 | 58.3°, 1.16 MHz, 3.749 | 60.1°, 0.88 MHz, 3.743 |
+| sec2 | −1 µA | 44.1°, 1.40 MHz, 3.749 | 43.5°, 1.60 MHz, 3.749 | 44.1°, 1.25 MHz, 3.745 |
+| bias | either | 89.8°, 254 kHz, 1257 | 89.8°, 285 kHz, 1360 | 89.8°, 228 kHz, 1131 |
+
+Every DC loop gain matches b1 + b2, so the signs and the break are right. sec2 misses the 45°
+minimum at −1 µA at all three corners. Its loop is mostly b2 (3.25 of 3.75), which passes through
+two copiers. By hand estimate each copier's pole is its own gate node through the closed switch,
+near g_m/C_gs of an 8 µm long PMOS, about 2 to 3 MHz whatever its bias, so at a unity-gain frequency
+of 1.4 MHz the two of them take most of the margin. With lq_coef2's reader capacitor at 60 µm × 60
+µm (5.4 pF, as in sec1) in place of 50 µm × 50 µm, sec2's margin at −1 µA becomes 55.7° at tt (1.09
+MHz), 54.9° at slow_cold and 55.9° at fast_hot. The reader's time constant then rises to about 0.6
+µs by hand estimate, still inside the 1 µs budget.
