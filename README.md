@@ -55,9 +55,9 @@ The filter alone, with ideal clock phases and bias lines at its pins (block test
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| filter_function (fs/fo) | 12.12 to 12.62 | 12.349 at 50 kHz, 12.352 at 25 kHz | schematic, lq_filter block testbench, tt | `signoff sim signoff/lattice_quarter.toml filterstep --corner tt` |
-| filter_settle | ≤ 40 cycles | 21 cycles at both | schematic, same run | same |
-| filter_tail | ≤ 5 nA p-p | 0.45 nA at both | schematic, same run | same |
+| filter_function (fs/fo) | 12.12 to 12.62 | 12.346 at tt (12.321 to 12.354 over the corners) | schematic, lq_filter block testbench | `signoff run signoff/lattice_quarter.toml` (filterstep, 50 and 25 kHz) |
+| filter_settle | ≤ 40 cycles | 21 cycles at every corner | schematic, same run | same |
+| filter_tail | ≤ 5 nA p-p | 0.45 nA at tt (0.37 to 0.46 over the corners) | schematic, same run | same |
 | function_tt, function, gain_fo, gain_2fo, step_*, thd, offset_*, idd, loop_pm, startup | as locked | not measured | the macro deck stops | pending |
 | dr, model_match, logic_*, flow_* | as locked | not built | | pending |
 
@@ -106,3 +106,4 @@ step). With the clock generator and shifters in the same deck, the CPU time per 
 |---|---|---|
 | filterstep, one corner | 2 × 141 | 5.6 min at tt |
 | one whole-macro bench | | stops within seconds to a minute |
+| `signoff run` whole, this state, 8 cores | | 44 CPU-min, 10 min wall |

@@ -13,7 +13,7 @@ The filter alone, with ideal clock phases and bias lines at its pins, runs 141 c
 50 kHz and at 25 kHz without a fault (block testbench `benches/filter_step.sp`).
 
 The smallest failing deck is `benches/clock.sp`. It contains only lq_drvrail, two lq_lvlup and
-lq_clkgen with 0.1 pF on each phase line, and stops at tt around 58 µs (`vddc`). With VDDC from
+lq_clkgen with 0.1 pF on each phase line, and stops at tt within its first 60 µs (`vddc`). With VDDC from
 an ideal source, the same deck runs and measures 85.5 ns of non-overlap.
 
 ## What was tried, on decks written from the sign-off run
