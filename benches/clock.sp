@@ -1,5 +1,9 @@
 * clock: non-overlap of the gate-switch phases, CLK at 50 kHz through the shifter, 1 pF-class loads
 .param fs=50k vth={(vdd-0.6)/2}
+* Backward Euler (first-order gear). With the second-order default this deck stops with
+* "timestep too small" at a clock edge or during the supply ramp; with first order it runs at
+* every corner tried (doc/notes/transient-convergence.md).
+.option method=gear maxord=1
 VDDA VDDA 0 pwl(0 0 5u {vdd})
 VDDD VDDD 0 pwl(0 0 5u {vddd})
 VCLK CLK 0 pulse(0 {vddd} 20u 10n 10n {0.5/fs-10n} {1/fs})

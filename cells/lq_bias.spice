@@ -11,15 +11,22 @@ XR IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.6
 * 2 uA into the PMOS mirror, cut when EN is low
 XRA NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRB NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRS PG EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRS RS EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cascode, gate at VDDC: parked, PG rises towards VDDA while EN is at VSS, and this device keeps
+* the switch's drain at VDDC - V_T, so no gate sees more than the drive rail
+XRC PG VDDC RS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPA PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VBN: 4 uA into a cascoded replica of four J units, so the line charges fast
-XPN1 VBN PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPN2 VBN PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPN3 VBN PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPN4 VBN PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN1 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN2 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN3 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN4 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* cascode, gate at VBPC: parked, VBN is at VSS and PG near VDDA, 3.5 V across a mirror gate at
+* 3.6 V; VBPC parks at VDDC, so this gate sees at most VDDC. Running, it leaves the mirror
+* about 0.5 V of V_SD (VBPC + V_SG at 4 uA).
+XPNC VBN VBPC NV VDDA sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNB1 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB2 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB3 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -29,7 +29,10 @@ XPR8 PR PR VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPR9 PR PR VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * one 50 nA unit into five 10 nA NMOS units
-XPO NU PR VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPO NPO PR VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cascode, gate at VBPC: parked, PR floats to VDDA while NU sits at VSS; VBPC parks at VDDC, so
+* no gate here sees more than the drive rail. Running, it also keeps the unit's V_SD fixed.
+XPOC NU VBPC NPO VDDA sg13_hv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNU0 NU NU VSS VSS sg13_hv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNU1 NU NU VSS VSS sg13_hv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNU2 NU NU VSS VSS sg13_hv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -124,4 +124,10 @@ Second review
      - high
      - Parked state: every phase output of lq_clkgen is high (VDDC), so every switch is off;
        lq_bias parks VBN at VSS and VBNC, VBPC at VDDC; VDDC stays one threshold below VDDA.
-     - ``devices`` with EN low at fast_hot (pending: the macro deck does not run yet).
+       The case held beyond the switches: parked, a PMOS mirror's gate floats towards VDDA while
+       its drain sits at VSS. The operating point with EN low at fast_hot gave 3.46 V (CLK low)
+       and 3.56 V (CLK high) across the trim DAC's 50 nA mirror gate and 3.31 V across lq_bias's
+       VBN mirror. Both mirrors now have a PMOS cascode with its gate on VBPC, which parks at
+       VDDC, and lq_bias's enable switch an NMOS cascode on VDDC (doc/notes/parked-gate-stress.md).
+     - ``static`` (row ``parked_rating``: 3.1975 V at fast_hot, EN low, CLK low and high);
+       ``devices`` for the running macro (pending: the macro deck does not run yet).

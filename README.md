@@ -48,8 +48,11 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 ## Results
 
 The whole macro does not simulate yet: every transient of `lq_top` stops in ngspice with
-"timestep too small" within its first clock cycles (doc/notes/transient-convergence.md). So no
-row of the specification is measured on the macro, and every one stands in `signoff/pending`.
+"timestep too small" within its first clock cycles (doc/notes/transient-convergence.md; with
+first-order integration the supply-current deck ran 25 cycles before it stopped the same way).
+So no row of the specification is measured on the macro, and every one stands in
+`signoff/pending`. The clock path alone (drive rail, shifters, clock generator) runs with
+first-order integration, and the macro's operating points with the clock stopped run as well.
 The filter alone, with ideal clock phases and bias lines at its pins (block testbench
 `benches/filter_step.sp`), shows the response the specification asks for:
 
@@ -58,6 +61,8 @@ The filter alone, with ideal clock phases and bias lines at its pins (block test
 | filter_function (fs/fo) | 12.12 to 12.62 | 12.346 at tt (12.321 to 12.354 over the corners) | schematic, lq_filter block testbench | `signoff run signoff/lattice_quarter.toml` (filterstep, 50 and 25 kHz) |
 | filter_settle | ≤ 40 cycles | 21 cycles at every corner | schematic, same run | same |
 | filter_tail | ≤ 5 nA p-p | 0.45 nA at tt (0.37 to 0.46 over the corners) | schematic, same run | same |
+| clock_nonoverlap | ≥ 50 ns | 86.5 ns at tt (86.5 to 87.8 over the corners) | schematic, drive rail, shifters and clock generator (`benches/clock.sp`) | `signoff sim signoff/lattice_quarter.toml clock --corner C`, each corner |
+| parked_rating | ≤ 3.3 V at fast_hot | 3.1975 V (EN low, CLK held low and high) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
 | function_tt, function, gain_fo, gain_2fo, step_*, thd, offset_*, idd, loop_pm, startup | as locked | not measured | the macro deck stops | pending |
 | dr, model_match, logic_*, flow_* | as locked | not built | | pending |
 

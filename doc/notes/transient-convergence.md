@@ -5,35 +5,83 @@
 Every transient of the whole macro (`lq_top` in `benches/fixture.sp`) stops in ngspice with
 `Timestep too small ... trouble with node "iin"`. It happens somewhere between the supply ramp
 and the first few clock cycles, and where depends on small changes to the deck, the time step
-or the options. The node that ngspice names is the first non-source node of the deck (`iin`
-in the fixture, `vbn` or `ibias` when IIN is fixed), so the failure is a Newton failure of the
-whole system, not of that node.
+or the options. The filter alone, with ideal clock phases and bias lines at its pins, runs 141
+cycles at 50 kHz and at 25 kHz without a fault (block testbench `benches/filter_step.sp`).
 
-The filter alone, with ideal clock phases and bias lines at its pins, runs 141 cycles at
-50 kHz and at 25 kHz without a fault (block testbench `benches/filter_step.sp`).
+The smallest failing deck is `benches/clock.sp` with ngspice's default second-order gear: it
+holds only lq_drvrail, two lq_lvlup and lq_clkgen with 0.1 pF on each phase line, and stops at
+tt within its first 60 µs, naming `vddc`.
 
-The smallest failing deck is `benches/clock.sp`. It contains only lq_drvrail, two lq_lvlup and
-lq_clkgen with 0.1 pF on each phase line, and stops at tt within its first 60 µs (`vddc`). With VDDC from
-an ideal source, the same deck runs and measures 85.5 ns of non-overlap.
+## What the failure is
 
-## What was tried, on decks written from the sign-off run
+These points come from scratch decks written from the sign-off run's deck of `clock` and `idd`
+at tt (not committed).
 
-None of these removed the fault: gmin from 1e-12 to 1e-15, rshunt 1e12 to 1e16, cshunt,
-reltol 5e-5 to 1e-3, abstol, vntol, chgtol, itl4 up to 100, trtol, maxord 1 to 3, trap
-integration, KLU, pivrel, print steps from 10 ns to 0.5 µs. Neither did ideal C in place of
-the MIM capacitors, a series resistance or a smaller sensor capacitance at IIN, removing the
-half-size dummies, shorter long-channel devices, or wire loads on every logic node. Several
-changes to the circuit did move or remove particular faults:
+- The node that ngspice names is the first non-source node of the deck (`iin` in the fixture,
+  `vddc` in the clock deck). After the failing step every node voltage of the last Newton
+  iteration is NaN, and ngspice's operating-point retry after it gives NaN for every node as
+  well. The solution at the last accepted time point is finite, and no device parameter printed
+  there (`show all`) is NaN. So one evaluation produces a NaN that spreads through the matrix;
+  which device or which bias produces it was not found.
+- The failure time does not move, to six digits, when gmin goes from 1e-10 to 1e-15, when
+  rshunt is added, when itl4 goes to 100, or when reltol goes from 1e-4 to 1e-3 in some decks.
+  It is not a tolerance that is too tight.
+- It needs a drive rail that is not stiff. With VDDC from an ideal source, or from an ideal
+  source through 10 Ω, the clock deck runs. Through 100 Ω to 2 kΩ with 15 pF it stops, and so do
+  a PMOS diode below VDDA, an NMOS diode, either diode with a 2 MΩ or 800 kΩ bleed, 60 pF of
+  decoupling, a clamp loop around a PMOS pass device, and a PMOS pass device with its gate
+  at VSS, each in at least one variant of the deck. A 10 nF decoupling capacitor (not a
+  buildable value) let it run.
+- It needs slow or sequential logic edges on that rail. Removing the long-channel delay stages
+  and the init timer from lq_clkgen moved the fault from the first clock edges to later ones,
+  or removed it in some decks, but not in all; the ratioed shifter's slow edge triggered it too.
+- A fine DC scan (VG, VD from −0.6 to 3.6 V in 50 mV steps at ten source voltages) of every
+  device geometry in the clock path gave no NaN, and neither did operating points and AC points
+  with exactly equal drain and source voltages.
+- The kit ships the Verilog-A source of its PSP 103 model. Compiled with OpenVAF into a scratch
+  folder (never loaded by a committed deck), it stops the clock decks at the same instants as
+  the kit's compiled model. A copy that prints every evaluation in which a contributed current
+  or charge (Ids, Igcs, Igcd, Igb, Igisl, Igidl, the junction currents and charges, Qg, Qb, Qd)
+  or the induced-gate-noise terms are NaN or infinite, or in which the derivative of Ids, Qg,
+  Qd, Qb or a gate current with respect to V(GP), V(DI), V(SI) or V(BP) is NaN or above 1e20,
+  printed nothing up to the failure. A copy without the induced-gate-noise network (the NOI
+  node) failed at the same instants. So the model's outputs are finite where the solve breaks;
+  the NaN appears in ngspice's solution of the step, not in a device evaluation of PSP.
 
-- A latch-type level shifter and a Schmitt trigger both failed at their regenerative flip.
-  Both were replaced by circuits without positive feedback.
-- The steering pairs now close before they open, so no drain node floats between the phases.
-- A shunt-clamp drive rail failed. It was replaced by a PMOS diode below VDDA, which is the
-  rail whose loading still stops `benches/clock.sp`.
+## What works
+
+First-order integration (`.option method=gear maxord=1`, backward Euler) at reltol 1e-4. Nine
+scratch variants of the clock deck, every one of which stops with second order, ran to the
+end (230 µs) with first order: the committed circuit with the supply ramp; a PMOS pass rail with
+fixed supplies; CLK and EN driven directly at 10 ns edges; resistor rails of 100 Ω and 2 kΩ
+(twice); a PMOS diode with a 1 MΩ bleed; the clamp-loop rail; and the clock generator with
+shortened delay stages and no init timer, on its own diode rail, with fixed supplies. With first order and chgtol raised to 1e-13 or 1e-12, or with
+reltol 1e-3 or 3e-4, or with trtol 30, the faults came back: small time steps are part of why
+it works.
+
+`benches/clock.sp` therefore sets first order in the deck. The other benches keep the project's
+second-order options.
+
+First order does not yet carry the whole macro: the supply-current deck (`idd`, tt) with first
+order ran 25 clock cycles, 520 µs of its 640 µs in 1549 s of CPU, and stopped at the CLK rising
+edge at 520 µs with the same NaN failure; a 25 kHz step deck stopped the same way at 540 µs,
+13 cycles in. First order also moves the filter's answer a little: `filterstep` at tt gave
+fs/fo 12.322 to 12.334 with it against 12.346 to 12.352 with second order (scratch run of the
+committed deck with the option changed), since backward Euler damps the settling transients.
+
+## What it costs
+
+With first order the clock path takes 1100 to 1760 time points at each CLK edge, about half of
+them rejected (`.option acct` on the clock deck: 27252 accepted and 27018 rejected points in
+100 µs). The clock deck alone costs about 20 s of CPU per clock period; the whole macro about
+60 s, against about 1 s for the filter alone with ideal phases. A whole-macro step record
+(111 cycles at each clock frequency) would cost about 2 CPU-hours at one corner, so the whole of
+CI would not fit its 4 CPU-hour budget even if every deck ran.
 
 ## Status
 
-The cause is open. The next step is to build lq_drvrail as a rail with a low output impedance
-at the clock edges, for example a source follower from a bias, and to run `benches/clock.sp`
-until it passes at all three corners before the filter is added. Until the macro deck runs,
-every row that simulates lq_top stands in signoff/pending with this note as its reason.
+The cause is open. Two things have to change before the macro rows can be measured: a drive rail
+that is stiff at the clock edges (the runs above say a few ohms, which a passive rail on this
+budget does not give), and a clock generator with far fewer logic transitions per edge, so that
+each clock period costs a few seconds of CPU. Until then every row that simulates lq_top stands
+in signoff/pending with this note as its reason.
