@@ -53,16 +53,18 @@ XR IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.6
 * 2 uA into the PMOS mirror, cut when EN is low
 XRA NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRB NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRS PG EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRS RS EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XRC PG VDDC RS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPA PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * VBN: 4 uA into a cascoded replica of four J units
 * VBNR is the replica's drain, VBN its gates and the line
-XPN1 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPN2 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPN3 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPN4 VBNR PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN1 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN2 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN3 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN4 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPNC VBNR VBPC NV VDDA sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNB1 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB2 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB3 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -117,7 +117,12 @@ Second review
      - high
      - ``stab`` breaks each section once, between the y node and the reader, with both
        branches closed behind it, and prints the DC loop gain (4.75 and 3.75 expected).
-     - ``stab`` (pending: its transient runs the whole macro).
+       ``filterstab`` makes the same break in lq_filter alone with ideal phases and bias lines
+       and measured DC loop gains of 4.747 to 4.748 (sec1) and 3.748 to 3.749 (sec2) at tt, so
+       the break holds both branches; the least margin was 54.4° (sec1 at +1 µA).
+     - ``filterstab`` (rows ``filter_loop_pm``, ``filter_loop_gain_sec1``,
+       ``filter_loop_gain_sec2``); ``stab`` on the macro (pending: its transient runs the whole
+       macro).
    * - S4
      - EN low at 3.6 V with the clock parked low keeps φ2 on, so a PMOS switch with its gate at
        VSS sits beside a memory node pulled towards VDDA.

@@ -130,3 +130,23 @@ of 1.4 MHz the two of them take most of the margin. With lq_coef2's reader capac
 µm (5.4 pF, as in sec1) in place of 50 µm × 50 µm, sec2's margin at −1 µA becomes 55.7° at tt (1.09
 MHz), 54.9° at slow_cold and 55.9° at fast_hot. The reader's time constant then rises to about 0.6
 µs by hand estimate, still inside the 1 µs budget.
+
+## The same loops on lq_filter alone (filterstab)
+
+`benches/filter_stab.sp` makes the same two section breaks in `stab_filter` with the clock
+phases and bias lines of `benches/filter_step.sp` (ideal sources at the block's pins), so it runs
+while the macro deck does not. Its 16-cycle transient starts from the operating point; the frozen
+state is an ordinary operating point, since no clock generator is in the deck, with the phase-1
+lines started at their phase-1 levels. Besides `dc_loop_gain`, `ugf_hz` and `pm_deg` it prints
+`sec1_dc_loop_gain` and `sec2_dc_loop_gain`, which the project rows `filter_loop_gain_sec1`
+(4.5 to 5.0) and `filter_loop_gain_sec2` (3.5 to 4.0) hold near b1 + b2, so a break that leaves
+one branch open behind it fails. `filter_loop_pm` holds every margin to 45°.
+
+At tt (`signoff sim signoff/lattice_quarter.toml filterstab --corner tt`, schematic):
+
+| loop | input | DC loop gain | unity gain | margin |
+|---|---|---|---|---|
+| sec1 | +1 µA | 4.748 | 1.10 MHz | 54.4° |
+| sec2 | +1 µA | 3.748 | 0.58 MHz | 76.5° |
+| sec1 | −1 µA | 4.747 | 0.57 MHz | 77.6° |
+| sec2 | −1 µA | 3.749 | 1.00 MHz | 57.8° |
