@@ -83,6 +83,14 @@ XNP1 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68
 XNP2 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNPS VBPC EN NP VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* decoupling of the cascode lines: each switch edge kicks VBNC by about 1.2 % and VBPC by about
+* 3 % through the cascodes' gate-drain capacitance (biasstart, tt, without these), more while
+* the filter starts, and the lines must sit within 1 % of their value. With 3 pF the kicks of the
+* first cycles still reached 1.8 %; 8.4 pF each (75 x 75 um MIM) is the next step. The 2 uA that
+* drives each line charges it in about 8 us.
+XCNC VBNC VSS cap_cmim w=75u l=75u
+XCPC VDDA VBPC cap_cmim w=75u l=75u
+
 * parked: VBN to VSS, cascode gates to VDDC (no gate then sees more than VDDC)
 XK1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK2 VBNC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u

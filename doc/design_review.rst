@@ -83,8 +83,11 @@ First review
    * - R11
      - IBIAS alone charges the J-source gate lines too slowly for 50 µs.
      - medium
-     - ``lq_bias`` drives its lines from a 4 µA mirror.
-     - ``startup``.
+     - ``lq_bias`` drives its lines from a 4 µA mirror, and decouples VBNC and VBPC with 8.4 pF
+       each, since the switch edges' kicks otherwise kept them outside 1 % for over 100 µs
+       (doc/notes/bias-line-kick.md).
+     - ``startup`` on the macro (pending: the macro deck does not run yet); ``biasstart``, lq_bias
+       driving lq_filter with ideal phases (row ``bias_startup``).
 
 Second review
 -------------

@@ -63,6 +63,7 @@ The filter alone, with ideal clock phases and bias lines at its pins (block test
 | filter_tail | ≤ 5 nA p-p | 0.45 nA at tt (0.37 to 0.46 over the corners) | schematic, same run | same |
 | filter_loop_pm | ≥ 45° | 54.4° at tt (51.0° fast_hot, 57.2° slow_cold) | schematic, lq_filter block testbench, phase 1 frozen at ±1 µA | `signoff sim signoff/lattice_quarter.toml filterstab --corner C`, each corner |
 | filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748 and 3.748 at tt (4.733 to 4.749 and 3.741 to 3.749 over the corners) | schematic, same run | same |
+| bias_startup | ≤ 50 µs | 20.4 µs from the supply ramp, 8.4 µs from the EN edge at tt (at most 20.7 µs over the corners) | schematic, lq_bias, lq_drvrail and the EN shifter driving lq_filter, phases ideal (`benches/bias_startup.sp`) | `signoff sim signoff/lattice_quarter.toml biasstart --corner C`, each corner |
 | clock_nonoverlap | ≥ 50 ns | 86.5 ns at tt (86.5 to 87.8 over the corners) | schematic, drive rail, shifters and clock generator (`benches/clock.sp`) | `signoff sim signoff/lattice_quarter.toml clock --corner C`, each corner |
 | parked_rating | ≤ 3.3 V at fast_hot | 3.1975 V (EN low, CLK held low and high) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
 | function_tt, function, gain_fo, gain_2fo, step_*, thd, offset_*, idd, loop_pm, startup | as locked | not measured | the macro deck stops | pending |
