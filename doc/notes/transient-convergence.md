@@ -64,8 +64,12 @@ second-order options.
 
 First order does not yet carry the whole macro: the supply-current deck (`idd`, tt) with first
 order ran 25 clock cycles, 520 µs of its 640 µs in 1549 s of CPU, and stopped at the CLK rising
-edge at 520 µs with the same NaN failure; a 25 kHz step deck stopped the same way at 540 µs,
-13 cycles in. First order also moves the filter's answer a little: `filterstep` at tt gave
+edge at 520 µs with the same NaN failure. Scratch step decks (the committed fixture, first
+order) at 50 kHz stopped at the same instant, 520 µs, with reltol 1e-4 and 5e-5 and with a
+0.2 µs print step; at 25 kHz one stopped at 540 µs, 13 cycles in. Up to there the macro worked
+as a filter: at zero input its held output (0.45 T after each CLK falling edge) rang down from
+−23 nA to +4.5 nA over the 25 cycles, as the filter's own step response would from its start-up
+offset. First order also moves the filter's answer a little: `filterstep` at tt gave
 fs/fo 12.322 to 12.334 with it against 12.346 to 12.352 with second order (scratch run of the
 committed deck with the option changed), since backward Euler damps the settling transients.
 
