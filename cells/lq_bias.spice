@@ -25,7 +25,8 @@ XPN3 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN4 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * cascode, gate at VBPC: parked, VBN is at VSS and PG near VDDA, 3.5 V across a mirror gate at
 * 3.6 V; VBPC parks at VDDC, so this gate sees at most VDDC. Running, it leaves the mirror
-* about 0.5 V of V_SD (VBPC + V_SG at 4 uA).
+* VDDA - VBPC - V_SG(4 uA) of V_SD: 0.39 V at fast_hot, where its V_SG is 0.82 V (operating
+* point with EN high and the clock stopped).
 XPNC VBN VBPC NV VDDA sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNB1 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB2 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
