@@ -107,11 +107,16 @@ All tests (pytest, then `signoff run` on every configuration, then the pending l
 No whole-macro run completes yet, so the CI time is not yet what it will be. The filter alone
 costs about 1 s of CPU per clock period at 50 kHz with the 0.5 µs print step the decks use
 (a 50 ns print step made it three times slower, since ngspice caps its time step at the print
-step). With the clock generator and shifters in the same deck, the CPU time per period rose to
-10 to 20 s in the runs that got that far. The budget is 4 CPU-hours for the whole of CI.
+step). The clock path alone, with the first-order integration it needs, costs about 20 s per
+period, and the whole macro with first order about 60 s (25 cycles of the supply-current deck in
+1549 s before it stopped; doc/notes/transient-convergence.md). At that rate one whole-macro step
+record (111 cycles at each clock frequency) would take about 2 CPU-hours at one corner, so the
+macro benches must get cheaper before they fit the 4 CPU-hour budget.
 
 | Run | Cycles | CPU time |
 |---|---|---|
 | filterstep, one corner | 2 × 141 | 5.6 min at tt |
-| one whole-macro bench | | stops within seconds to a minute |
-| `signoff run` whole, this state, 8 cores | | 44 CPU-min, 10 min wall |
+| clock, one corner (first order), in the `.ci/run` at a4d0f67 | 11.5 | 2.5 to 3.8 min |
+| one whole-macro bench, second order | | stops within seconds to a minute |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit 37057e6 | | 73.8 CPU-min (user), 14.9 min wall |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit a4d0f67 (adds biasstart) | | 24.3 min wall; CPU time not recorded |
