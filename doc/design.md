@@ -67,3 +67,13 @@ After enable, the clock generator holds an init phase of 30 to 60 µs in which e
 closed. Each memory is then a diode on its own node and starts from the state that the input and
 the rising bias set, instead of from whatever it held. The filter then settles from its offset
 alone, within about 20 cycles.
+
+## Bias lines
+
+lq_bias drives VBN from a 4 µA PMOS mirror into a cascoded replica of four J units, and VBNC and
+VBPC with 2 µA each. With EN low it parks VBN at VSS and both cascode lines at VDDC. Every PMOS
+mirror whose gate floats towards VDDA when the reference stops (the VBN mirror in lq_bias, the
+trim DAC's 50 nA unit) reaches its low node through a PMOS cascode on VBPC, so in the parked
+state no gate sees more than VDDC (doc/notes/parked-gate-stress.md). VBNC and VBPC carry 8.4 pF
+of MIM decoupling each, which holds the switch edges' kicks on them under 1 %
+(doc/notes/bias-line-kick.md).
