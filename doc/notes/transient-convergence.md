@@ -70,9 +70,9 @@ order) at 50 kHz stopped at the same instant, 520 µs, with reltol 1e-4 and 5e-5
 as a filter: at zero input its held output (0.45 T after each CLK falling edge) rang down from
 −23 nA to +4.5 nA over the 25 cycles, as the filter's own step response would from its start-up
 offset. The same deck with TRIM4 high (the trim DAC sinking at zero magnitude, so its summing
-node no longer floats up towards VDDA as it does at code 0) stopped at the same 520 µs, and a
-write of every node every 0.5 µs up to the stop showed no node drifting by more than 0.2 mV a
-cycle at a fixed phase except IOUT, which was still settling. First order also moves the filter's answer a little: `filterstep` at tt gave
+node no longer floats up towards VDDA as it does at code 0) stopped at the same 520 µs. A
+write of every node every 0.5 µs up to the stop (code 0) showed no node other than IOUT, which
+was still settling by 0.19 mV a cycle, drifting by more than 0.07 mV a cycle at a fixed phase. First order also moves the filter's answer a little: `filterstep` at tt gave
 fs/fo 12.322 to 12.334 with it against 12.346 to 12.352 with second order (scratch run of the
 committed deck with the option changed), since backward Euler damps the settling transients.
 
