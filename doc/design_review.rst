@@ -137,5 +137,5 @@ Second review
        and 3.56 V (CLK high) across the trim DAC's 50 nA mirror gate and 3.31 V across lq_bias's
        VBN mirror. Both mirrors now have a PMOS cascode with its gate on VBPC, which parks at
        VDDC, and lq_bias's enable switch an NMOS cascode on VDDC (doc/notes/parked-gate-stress.md).
-     - ``static`` (row ``parked_rating``: 3.1975 V at fast_hot, EN low, CLK low and high);
+     - ``static`` (row ``parked_rating``: 3.1976 V at fast_hot, EN low, CLK low and high);
        ``devices`` for the running macro (pending: the macro deck does not run yet).

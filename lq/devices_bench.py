@@ -205,9 +205,17 @@ def opvar(device, name):
     return f"@{device.device}[{name}]"
 
 
-def deck(header, netlist, fixture):
+def deck(header, netlist, fixture, title="lattice-quarter device voltage and headroom bench"):
     includes = [f'.include "{Path(path).resolve()}"' for path in (header, netlist, fixture)]
-    return "\n".join(["lattice-quarter device voltage and headroom bench", *includes, ".end"]) + "\n"
+    return "\n".join([title, *includes, ".end"]) + "\n"
+
+
+def session_log(output, listed):
+    """ngspice's output with the expanded listing (lines listed[0]:listed[1]) cut to one line."""
+    # the expanded listing repeats every model card, some megabytes, so it is left out
+    if listed[1] > listed[0]:
+        output = output[:listed[0]] + [f"(expanded listing, {listed[1] - listed[0]} lines)"] + output[listed[1]:]
+    return "\n".join(output) + "\n"
 
 
 def save_lines(names):
@@ -380,11 +388,7 @@ def run(fixture, fs, tone_cycles, parked_time, settle_cycles, judge_from, clock_
                 lines.append(f"{stage}: failed")
         lines.append(f"devices_checked = {len(devices)}")
     finally:
-        # the expanded listing repeats every model card, some megabytes, so it is left out
-        output = session.output
-        if listed[1] > listed[0]:
-            output = output[:listed[0]] + [f"(expanded listing, {listed[1] - listed[0]} lines)"] + output[listed[1]:]
-        Path(folder, "devices_ngspice.log").write_text("\n".join(output) + "\n")
+        Path(folder, "devices_ngspice.log").write_text(session_log(session.output, listed))
         session.close()
     return lines, errors
 

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from lq import ngspice
-from lq.devices_bench import MACRO, BenchError, Record, _input, parse_listing, peaks
+from lq.devices_bench import MACRO, BenchError, Record, _input, deck, parse_listing, peaks, session_log
 
 STATES = (("parked, CLK low", {"en": 0, "clk_high": 0}),
           ("parked, CLK high", {"en": 0, "clk_high": 1}),
@@ -22,11 +22,7 @@ STATES = (("parked, CLK low", {"en": 0, "clk_high": 0}),
 # ngspice prints this when gmin and source stepping fail and its transient fallback finds the point
 FALLBACK = "transient op finished successfully"
 FAILURES = (BenchError, ngspice.NgspiceError)
-
-
-def deck(header, netlist, bench):
-    includes = [f'.include "{Path(path).resolve()}"' for path in (header, netlist, bench)]
-    return "\n".join(["lattice-quarter static gate-rating bench", *includes, ".end"]) + "\n"
+TITLE = "lattice-quarter static gate-rating bench"
 
 
 def worst(found, oxide="hv"):
@@ -60,21 +56,24 @@ def run(bench):
     header, netlist = _input("SIGNOFF_HEADER"), _input("SIGNOFF_NETLIST")
     if not Path(bench).is_file():
         raise BenchError(f"deck {bench} is not a file")
-    session = ngspice.Session(deck(header, netlist, bench))
+    session = ngspice.Session(deck(header, netlist, bench, TITLE))
+    listed = (0, 0)
     try:
+        before = len(session.output)
         devices = [device for device in parse_listing(session.command("listing e"))
                    if device.name.startswith(MACRO + ".")]
+        listed = (before, len(session.output))
         if not devices:
             raise BenchError(f"the listing holds no kit MOS under {MACRO}")
         lines, parked, enabled = [], [], []
         for title, parameters in STATES:
             record, fallback = operating_point(session, devices, parameters)
             found = peaks(devices, record)
+            (parked if parameters["en"] == 0 else enabled).append(worst(found))
             gs, gd = found[("hv", "V_GS")], found[("hv", "V_GD")]
             how = "ngspice's transient fallback" if fallback else "Newton"
             lines += [f"{title}: operating point by {how}",
                       f"  largest hv |V_GS| {gs.value:.4f} V ({gs.device}), |V_GD| {gd.value:.4f} V ({gd.device})"]
-            (parked if parameters["en"] == 0 else enabled).append(worst(found))
         lines += [f"parked_max_v = {max(peak.value for peak in parked):.4f}",
                   f"static_max_v = {max(peak.value for peak in enabled):.4f}",
                   f"devices_checked = {len(devices)}"]
@@ -82,9 +81,7 @@ def run(bench):
     finally:
         folder = os.environ.get("SIGNOFF_DIR")
         if folder and Path(folder).is_dir():
-            # the expanded listing repeats every model card, some megabytes, so only the rest is kept
-            kept = [line for line in session.output if " : " not in line]
-            Path(folder, "static_ngspice.log").write_text("\n".join(kept) + "\n")
+            Path(folder, "static_ngspice.log").write_text(session_log(session.output, listed))
         session.close()
 
 

@@ -261,3 +261,10 @@ def test_missing_header_fails(tmp_path):
     done = run_bench(environment, CASES / "devices_fixture.sp")
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_session_log_cuts_the_listing_to_one_line_and_keeps_the_rest():
+    output = ["Circuit: x", "  1 : n.a d g s b", "  2 : n.b d g s b", "Reference value :  0.0", "done"]
+    text = devices_bench.session_log(output, (1, 3))
+    assert text.splitlines() == ["Circuit: x", "(expanded listing, 2 lines)", "Reference value :  0.0", "done"]
+    assert devices_bench.session_log(output, (0, 0)).splitlines() == output

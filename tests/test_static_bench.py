@@ -48,10 +48,11 @@ def test_worst_judges_only_the_named_oxide():
 
 def test_deck_includes_header_netlist_and_bench_by_absolute_path(tmp_path):
     files = [tmp_path / name for name in ("header.spice", "cells.spice", "static.sp")]
-    text = static_bench.deck(*files)
+    text = static_bench.deck(*files, static_bench.TITLE)
     for path in files:
         assert f'.include "{path.resolve()}"' in text
     assert text.rstrip().endswith(".end")
+    assert text.splitlines()[0] == static_bench.TITLE
 
 
 def test_states_cover_both_clock_levels_with_en_low_and_high():

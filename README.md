@@ -65,7 +65,7 @@ The filter alone, with ideal clock phases and bias lines at its pins (block test
 | filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748 and 3.748 at tt (4.733 to 4.749 and 3.741 to 3.749 over the corners) | schematic, same run | same |
 | bias_startup | ≤ 50 µs | 20.4 µs from the supply ramp, 8.4 µs from the EN edge at tt (at most 20.7 µs over the corners) | schematic, lq_bias, lq_drvrail and the EN shifter driving lq_filter, phases ideal (`benches/bias_startup.sp`) | `signoff sim signoff/lattice_quarter.toml biasstart --corner C`, each corner |
 | clock_nonoverlap | ≥ 50 ns | 86.5 ns at tt (86.5 to 87.8 over the corners) | schematic, drive rail, shifters and clock generator (`benches/clock.sp`) | `signoff sim signoff/lattice_quarter.toml clock --corner C`, each corner |
-| parked_rating | ≤ 3.3 V at fast_hot | 3.1975 V (EN low, CLK held low and high) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
+| parked_rating | ≤ 3.3 V at fast_hot | 3.1976 V (EN low, CLK held low and high; with the bias-line capacitors) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
 | function_tt, function, gain_fo, gain_2fo, step_*, thd, offset_*, idd, loop_pm, startup | as locked | not measured | the macro deck stops | pending |
 | dr, model_match, logic_*, flow_* | as locked | not built | | pending |
 

@@ -29,6 +29,6 @@ gate on VDDC, so its drain stays at VDDC − V_T. Running, the cascodes leave ea
 
 The bench `static` (lq.static_bench on benches/static.sp) now runs these operating points in
 every sign-off run, and the project row `parked_rating` holds the parked figure to 3.3 V at
-fast_hot: 3.1975 V after the fix (`signoff sim signoff/lattice_quarter.toml static --corner
-fast_hot`). ngspice finds each of these operating points through its transient fallback, after
+fast_hot: 3.1975 V after the fix, and 3.1976 V once lq_bias also carried its bias-line
+capacitors (`signoff sim signoff/lattice_quarter.toml static --corner fast_hot`, each time). ngspice finds each of these operating points through its transient fallback, after
 gmin and source stepping fail, and the bench says so.
