@@ -121,3 +121,4 @@ macro benches must get cheaper before they fit the 4 CPU-hour budget.
 | `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit 37057e6 | | 73.8 CPU-min (user), 14.9 min wall |
 | `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit a4d0f67 (adds biasstart) | | 24.3 min wall; CPU time not recorded |
 | `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit 4386847 | | 140.8 CPU-min (user, `/usr/bin/time`), 23.8 min wall |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit a5df8b8 | | 128.5 CPU-min (user, `/usr/bin/time`), 22.8 min wall |
