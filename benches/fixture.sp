@@ -23,9 +23,13 @@ RSENSOR IIN VMID 100meg
 CSENSOR IIN NSENSOR 10p
 RSENSOR_ESR NSENSOR VMID 1k
 
-* clock with 10 ns edges, first rising edge at tclk
-VCLK CLK 0 pulse(0 {vddd} {tclk} 10n 10n {0.5/fs-10n} {1/fs})
-IBIAS VDDA IBIAS 1u
+* clock with 10 ns edges, first rising edge at tclk, every edge typed out
+.include clock_pwl.inc
+
+* bias reference: 1 uA that follows the supply ramp, 100 Mohm of output resistance, 2 pF of pin
+IBIAS VDDA IBIAS pwl(0 0 {tramp} 1u)
+RBIAS VDDA IBIAS 100meg
+CBIAS IBIAS 0 2p
 
 * static pins: enable and the sign-magnitude trim code
 VEN EN 0 pwl(0 0 {ten} 0 {ten+10n} {vddd*en})
