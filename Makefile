@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells test pytest signoff sim pending clean
+.PHONY: all cells test pytest signoff sim sine300 pending clean
 
 all: cells
 
@@ -35,6 +35,23 @@ BENCH ?= step
 CORNER ?= tt
 sim: cells
 	signoff sim signoff/lattice_quarter.toml $(BENCH) --corner $(CORNER)
+
+# robustness run: the whole macro for 300 cycles of a +-1 uA, 1 kHz sine at each corner, run
+# side by side; prints the cycles completed and the CPU time, and fails unless all 300 ran
+SINE_CORNERS ?= tt slow_cold fast_hot
+sine300: cells
+	@mkdir -p build/sine300
+	@for corner in $(SINE_CORNERS); do \
+	  ( /usr/bin/time -f "cpu_s = %U" signoff sim signoff/lattice_quarter.toml sine300 --corner $$corner --out build/sine300/$$corner \
+	    > build/sine300/$$corner.txt 2>&1 ) & \
+	done; wait
+	@status=0; for corner in $(SINE_CORNERS); do \
+	  cycles=$$(sed -n 's/.*cycles_completed = \([0-9]*\).*/\1/p' build/sine300/$$corner.txt | tail -n 1); \
+	  cpu=$$(sed -n 's/^cpu_s = //p' build/sine300/$$corner.txt); \
+	  echo "$$corner: $${cycles:-0} of 300 cycles, $$cpu s of CPU"; \
+	  grep -m 1 -i "timestep too small" build/sine300/$$corner.txt || true; \
+	  [ "$${cycles:-0}" -ge 300 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

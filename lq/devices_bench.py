@@ -16,6 +16,7 @@ SIGNAL_PATH = "xtop.xf"
 PHASE_NETS = frozenset(f"xtop.{name}" for name in ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"))
 GROUND = "0"
 CLOCK = "clk"
+SUPPLY = "vdda"
 
 ON_CURRENT = 50e-9
 STEPS_PER_PERIOD = 100
@@ -128,6 +129,28 @@ def peaks(devices, record):
             if key not in found or peak.value > found[key].value:
                 found[key] = peak
     return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Excursion:
+    value: float
+    node: str
+    time: float
+
+
+def excursion(nodes, record):
+    """Largest swing of any node below VSS or above VDDA, in volts; 0 while every node stays inside the rails."""
+    supply = record[SUPPLY]
+    worst = None
+    for node in sorted(set(nodes) - {GROUND, SUPPLY}):
+        voltage = record[node]
+        beyond = np.maximum(-voltage, voltage - supply)
+        index = int(np.argmax(beyond))
+        if worst is None or beyond[index] > worst.value:
+            worst = Excursion(float(beyond[index]), node, float(record.time[index]))
+    if worst is None:
+        raise BenchError("no node to judge for rail excursion")
+    return dataclasses.replace(worst, value=max(worst.value, 0.0))
 
 
 def in_saturation(devices):
@@ -308,10 +331,15 @@ def _rating_lines(found, lv_present):
 
 
 def rating(runner, devices, stimulus, stop, judge_from, title):
-    time, vectors = runner.transient(stimulus, stop, judge_from, _nodes(devices))
-    found = peaks(devices, Record(time, vectors))
+    nodes = _nodes(devices) | {SUPPLY}
+    time, vectors = runner.transient(stimulus, stop, judge_from, nodes)
+    record = Record(time, vectors)
+    found = peaks(devices, record)
+    beyond = excursion(nodes, record)
     return [f"{title}, judged {judge_from * 1e6:g} to {stop * 1e6:g} us",
-            *_rating_lines(found, any(device.oxide == "lv" for device in devices))]
+            *_rating_lines(found, any(device.oxide == "lv" for device in devices)),
+            f"rail_excursion_v = {beyond.value:.4f}",
+            f"  farthest beyond VSS or VDDA: {beyond.node} at {beyond.time * 1e6:.3f} us"]
 
 
 def headroom(runner, saturated, fs, settle_cycles, clock_start, folder):

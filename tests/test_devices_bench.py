@@ -97,6 +97,34 @@ def test_lv_devices_are_kept_apart_from_hv():
     assert "max_vgs_v = 1.2000" in lines
 
 
+def test_excursion_below_ground_and_above_the_supply_in_both_orders():
+    time = np.array([0.0, 1e-6, 2e-6])
+    # a node kicked 0.76 V below ground at 1 us, another 0.2 V above VDDA at 2 us
+    below = {"a": [0.5, -0.76, 0.3], "b": [3.0, 3.2, 3.5]}
+    above = {"a": [0.5, -0.1, 0.3], "b": [3.0, 3.2, 3.5]}
+    for voltages, node, value, instant in ((below, "a", 0.76, 1e-6), (above, "b", 0.2, 2e-6)):
+        record = Record(time, {**voltages, "vdda": [3.3, 3.3, 3.3]})
+        for order in (["a", "b"], ["b", "a"]):
+            found = devices_bench.excursion(order + ["0", "vdda"], record)
+            assert (found.node, found.time) == (node, instant)
+            assert found.value == pytest.approx(value)
+
+
+def test_excursion_follows_the_supply_and_is_zero_inside_the_rails():
+    time = np.array([0.0, 1e-6])
+    # 3.0 V is inside a 3.3 V rail but 0.1 V above a 2.9 V one
+    record = Record(time, {"a": [3.0, 3.0], "vdda": [3.3, 2.9]})
+    assert devices_bench.excursion(["a"], record).value == pytest.approx(0.1)
+    record = Record(time, {"a": [1.0, 2.0], "vdda": [3.3, 3.3]})
+    assert devices_bench.excursion(["a"], record).value == 0.0
+
+
+def test_excursion_without_the_supply_raises():
+    record = Record([0.0, 1e-6], {"a": [1.0, 1.0]})
+    with pytest.raises(BenchError, match="vdda"):
+        devices_bench.excursion(["a"], record)
+
+
 def test_a_node_missing_from_the_record_raises():
     record = Record([0.0, 1e-6], {"g": [1.0, 1.0], "d": [0.0, 0.0]})
     with pytest.raises(BenchError, match="node s"):
@@ -222,6 +250,9 @@ def test_stand_in_on_the_kit(tmp_path):
     assert found["max_vgs_v"] == [pytest.approx(3.3, abs=0.02)] * 2
     assert found["max_vgd_v"] == [pytest.approx(3.3, abs=0.02)] * 2
     assert found["max_lv_v"][0] == pytest.approx(3.3, abs=0.02)
+    # every node of the stand-in stays within its rails, up to the inverters' edge kicks
+    assert len(found["rail_excursion_v"]) == 2
+    assert all(0 <= value < 0.3 for value in found["rail_excursion_v"])
     assert found["devices_checked"] == [10]
     assert found["devices_off"] == [1]
     assert found["margin_devices"] == [4]
