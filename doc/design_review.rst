@@ -139,3 +139,60 @@ Second review
        VDDC, and lq_bias's enable switch an NMOS cascode on VDDC (doc/notes/parked-gate-stress.md).
      - ``static`` (row ``parked_rating``: 3.1976 V at fast_hot, EN low, CLK low and high);
        ``devices`` for the running macro (pending: the macro deck does not run yet).
+
+Review of the first landing
+---------------------------
+
+Read on the committed netlists and the sign-off decks. Rows marked open have a fix planned but
+not yet in the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - No transient of ``lq_top`` completes: one hard Newton step, with no limiting in PSP, leaves
+       every retry starting from a NaN. With the PWL clock and the real IBIAS source the idd deck
+       still stops at 20.08 µs at tt, 80 ns after the first CLK edge.
+     - high
+     - Open: real capacitance on every internal node, short stacks and Schmitt-terminated delays
+       in ``lq_clkgen``, cross-coupled shifters, then settings chosen by measured cost
+       (doc/notes/transient-convergence.md).
+     - every macro bench at the three corners; ``make sine300`` (300 cycles, each corner).
+   * - R13
+     - ``lq_clkgen``'s long-channel delay inverter kicks PH1S to −0.76 V when PH1 falls,
+       forward-biasing a drain junction beside the memories.
+     - high
+     - Open: the delay inverter goes; no node beyond a rail by more than 0.3 V.
+     - ``devices`` (row ``rail_excursion``, slow_cold and fast_hot; pending while the macro
+       deck stops).
+   * - R14
+     - Steering pairs and gate switches all change within 3 ns of each other at each edge, with
+       about 1 ns of make-before-break overlap at tt.
+     - medium
+     - Open: the overlap is stated and printed by the clock bench at every corner.
+     - ``clock``.
+   * - R15
+     - The fixture fed IBIAS from an ideal 1 µA source straight into the reference diode.
+     - medium
+     - Fixed: 1 µA that follows the supply ramp, 100 MΩ of output resistance and 2 pF of pin
+       capacitance.
+     - ``benches/fixture.sp``, read at review.
+   * - R16
+     - The phase edge rate moves the gain: ``lq_filter`` alone gives 0.988, 0.972 and 0.963 µA
+       19.75 cycles after a 1 µA step with 10, 3 and 1 ns phase edges, so the block bench with
+       ideal edges does not stand for the macro.
+     - medium
+     - Open: the gain is measured on ``lq_top`` with the real phases.
+     - ``gain`` (row ``gain_fo``; pending while the macro deck stops).
+   * - R17
+     - The fixture's ``pulse()`` clock stops every run at a CLK edge once time passes about
+       0.5 ms (ngspice breakpoint arithmetic), whatever the circuit.
+     - high
+     - Fixed: CLK is a plain PWL with every edge typed out by ``benches/clock_pwl.py``.
+     - ``make sine300`` once the macro runs; every macro bench past 1 ms.

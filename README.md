@@ -48,11 +48,15 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 ## Results
 
 The whole macro does not simulate yet: every transient of `lq_top` stops in ngspice with
-"timestep too small" within its first clock cycles (doc/notes/transient-convergence.md; with
-first-order integration the supply-current deck ran 25 cycles before it stopped the same way).
-So no row of the specification is measured on the macro, and every one stands in
-`signoff/pending`. The clock path alone (drive rail, shifters, clock generator) runs with
-first-order integration, and the macro's operating points with the clock stopped run as well.
+"timestep too small". The fixture's clock is now a typed-out PWL (`benches/clock_pwl.py`), since
+ngspice's `pulse()` stops any run at a clock edge past about 0.5 ms, and IBIAS is fed through
+100 MΩ and 2 pF. With those the supply-current deck still stops at 20.08 µs at tt, 80 ns after
+the first clock edge (`signoff sim signoff/lattice_quarter.toml idd --corner tt`), so the cells
+themselves must change (doc/notes/transient-convergence.md). No row of the specification is
+measured on the macro, and every one stands in `signoff/pending`. The clock path alone (drive
+rail, shifters, clock generator) runs with first-order integration, and the macro's operating
+points with the clock stopped run as well. `make sine300` runs the macro for 300 cycles of a
+±1 µA, 1 kHz sine at each corner and prints the cycles completed; it has not completed a run yet.
 The filter alone, with ideal clock phases and bias lines at its pins (block testbench
 `benches/filter_step.sp`), shows the response the specification asks for:
 
@@ -67,6 +71,7 @@ The filter alone, with ideal clock phases and bias lines at its pins (block test
 | clock_nonoverlap | ≥ 50 ns | 86.5 ns at tt (86.5 to 87.8 over the corners) | schematic, drive rail, shifters and clock generator (`benches/clock.sp`) | `signoff sim signoff/lattice_quarter.toml clock --corner C`, each corner |
 | parked_rating | ≤ 3.3 V at fast_hot | 3.1976 V (EN low, CLK held low and high; with the bias-line capacitors) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
 | function_tt, function, gain_fo, gain_2fo, step_*, thd, offset_*, idd, loop_pm, startup | as locked | not measured | the macro deck stops | pending |
+| rail_excursion (own row) | ≤ 0.3 V at slow_cold and fast_hot | not measured | the devices deck runs the macro, which stops | pending |
 | dr, model_match, logic_*, flow_* | as locked | not built | | pending |
 
 Scratch runs of the same filter block (ideal phases and bias, tt, not committed decks) gave a gain

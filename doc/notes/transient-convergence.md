@@ -85,10 +85,39 @@ them rejected (`.option acct` on the clock deck: 27252 accepted and 27018 reject
 (111 cycles at each clock frequency) would cost about 2 CPU-hours at one corner, so the whole of
 CI would not fit its 4 CPU-hour budget even if every deck ran.
 
+## The clock source and the bias pin
+
+ngspice's `pulse()` source, and a `pwl()` with `r=` repeat, stop a run at a CLK edge once time
+passes about 0.5 ms (breakpoint arithmetic on the repeated period), whatever the circuit. The
+fixture now drives CLK from a plain PWL with every edge typed out (`benches/clock_pwl.inc`,
+written by `benches/clock_pwl.py`: 400 cycles from tclk, 10 ns edges, times as expressions of
+tclk and fs so that alterparam still moves them). IBIAS is fed through a real source: 1 µA that
+follows the supply ramp, 100 MΩ of output resistance and 2 pF of pin capacitance. Before this
+change the reference diode's node was driven by an ideal 1 µA source alone.
+
+With both changes and the committed cells, the supply-current deck (`signoff sim
+signoff/lattice_quarter.toml idd --corner tt`) stops at 20.08 µs, 80 ns after the first CLK
+rising edge, in 23 s of CPU. The same deck run by plain ngspice from a scratch folder (the
+kit's OSDI models loaded by a local `.spiceinit`) stops earlier, at 2.83 µs in the supply ramp.
+So the stop is still the circuit's, and it moves with details of set-up that should not matter.
+
+## Naming the runaway device
+
+A scratch copy of the kit's model cards with SWSOA = 1 and the hv limits lowered to 2.5 V (and,
+in a second run, raised to 6 V) printed no PSP safe-operating-area message before the 2.83 µs stop.
+A check on one NMOS shows why: its operating point prints the messages, but a transient with
+`uic` that holds 3.3 V across the same device prints none. The OSDI build of PSP here reports
+its `$strobe` lines in operating points only, so this diagnostic does not name the first device
+of a transient stop on this machine. The first runaway device of the committed lq_top is not
+named yet.
+
 ## Status
 
-The cause is open. Two things have to change before the macro rows can be measured: a drive rail
-that is stiff at the clock edges (the runs above say a few ohms, which a passive rail on this
-budget does not give), and a clock generator with far fewer logic transitions per edge, so that
-each clock period costs a few seconds of CPU. Until then every row that simulates lq_top stands
-in signoff/pending with this note as its reason.
+The cause is open. Later runs with VDDC from an ideal source still stopped 66 to 87 ns after a
+CLK edge, inside the clock generator's burst of transitions, so a stiffer rail is not the fix.
+What remains is the circuit: the clock generator's four-high PMOS stacks, its long-channel delay
+inverter (which kicks PH1S to −0.76 V, past the rail), the ratioed shifters' high-impedance node
+under a 1 µA load, and bare cascode midpoints in the filter cells. A clock generator with short
+stacks and Schmitt-terminated delays, cross-coupled shifters and wire loads on every midpoint is
+the next step. Until the macro runs, every row that simulates lq_top stands in signoff/pending
+with this note as its reason.
