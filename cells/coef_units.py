@@ -41,8 +41,10 @@ def section(name, ports, unit_ua, side_um, branches, header):
     lines += ["* the y reader is the dominant pole of both phase-1 loops",
               f"XCY Y VDDA cap_cmim w={side_um}u l={side_um}u", "",
               "* estimated wire loads",
-              "XW1 Y VSS cparasitic c=20f", "XW2 INV VSS cparasitic c=10f",
-              f".ends {name}", ""]
+              "XW1 Y VSS cparasitic c=20f", "XW2 INV VSS cparasitic c=10f"]
+    midpoints = [f"{prefix}{label}" for label, *_ in branches for prefix in ("N", "NJ")]
+    lines += [f"XW{index} {node} VSS cparasitic c=5f" for index, node in enumerate(midpoints, start=3)]
+    lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 

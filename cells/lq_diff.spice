@@ -45,4 +45,14 @@ XKD DUMP VBNC NJD VSS sg13_hv_nmos w={wj} l=1u ad={wj*0.34u} as={wj*0.34u} pd={2
 XW1 IN VSS cparasitic c=10f
 XW2 D5 VSS cparasitic c=5f
 XW3 OUT VSS cparasitic c=10f
+XW4 G1 VSS cparasitic c=2f
+XW5 G5 VSS cparasitic c=5f
+XW6 N1 VSS cparasitic c=5f
+XW7 N5 VSS cparasitic c=5f
+XW8 N11 VSS cparasitic c=5f
+XW9 NJ1 VSS cparasitic c=5f
+XW10 NJ5 VSS cparasitic c=5f
+XW11 NJ11 VSS cparasitic c=5f
+XW12 NJD VSS cparasitic c=5f
+XW13 DUMP VSS cparasitic c=5f
 .ends lq_diff

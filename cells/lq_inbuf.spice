@@ -20,4 +20,8 @@ XKO OUT VBNC NJO VSS sg13_hv_nmos w=1.7u l=1u ad=0.58p as=0.58p pd=4.08u ps=4.08
 * estimated wire loads
 XW1 IIN VSS cparasitic c=20f
 XW2 OUT VSS cparasitic c=10f
+XW3 NI VSS cparasitic c=5f
+XW4 NO VSS cparasitic c=5f
+XW5 NJI VSS cparasitic c=5f
+XW6 NJO VSS cparasitic c=5f
 .ends lq_inbuf

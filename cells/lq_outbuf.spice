@@ -31,4 +31,11 @@ XKO OUT VBNC NJO VSS sg13_hv_nmos w=4.4u l=1u ad=1.5p as=1.5p pd=9.48u ps=9.48u
 * estimated wire loads
 XW1 IN VSS cparasitic c=10f
 XW2 OUT VSS cparasitic c=30f
+XW3 G VSS cparasitic c=5f
+XW4 N VSS cparasitic c=5f
+XW5 NO VSS cparasitic c=5f
+XW6 NJ VSS cparasitic c=5f
+XW7 NJO VSS cparasitic c=5f
+XW8 NJD VSS cparasitic c=5f
+XW9 DUMP VSS cparasitic c=5f
 .ends lq_outbuf

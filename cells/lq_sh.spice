@@ -61,4 +61,18 @@ XKD DUMP VBNC NJD VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XW1 A VSS cparasitic c=10f
 XW2 D5 VSS cparasitic c=5f
 XW3 IN VSS cparasitic c=10f
+XW4 G1 VSS cparasitic c=2f
+XW5 G5 VSS cparasitic c=10f
+XW6 N1 VSS cparasitic c=5f
+XW7 N5 VSS cparasitic c=5f
+XW8 NY VSS cparasitic c=5f
+XW9 NS VSS cparasitic c=5f
+XW10 NT VSS cparasitic c=5f
+XW11 NJ1 VSS cparasitic c=5f
+XW12 NJ5 VSS cparasitic c=5f
+XW13 NJY VSS cparasitic c=5f
+XW14 NJS VSS cparasitic c=5f
+XW15 NJT VSS cparasitic c=5f
+XW16 NJD VSS cparasitic c=5f
+XW17 DUMP VSS cparasitic c=5f
 .ends lq_sh
