@@ -12,11 +12,14 @@ XR IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XRA NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRB NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRS RS EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* cascode, gate at VDDC: parked, PG rises towards VDDA while EN is at VSS, and this device keeps
-* the switch's drain at VDDC - V_T, so no gate sees more than the drive rail
+* cascode, gate at VDDC: parked, PG sits at VDDA while EN is at VSS, and this device leaves the
+* switch's drain to XH1 at VDDC, so no gate sees more than the drive rail
 XRC PG VDDC RS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPA PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* parked, the diode carries no current, and this leak of a few nA holds PG at VDDA. Its gate sits
+* at the drive rail, one threshold below VDDA, because a gate at VSS would see all of VDDA.
+XPL PG VDDC VDDA VDDA sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * VBN: 4 uA into a cascoded replica of four J units, so the line charges fast
 XPN1 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -58,4 +61,22 @@ XCPC VDDA VBPC cap_cmim w=75u l=75u
 XK1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK2 VBNC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK3 VBPC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* parked: the nodes left between two off devices go to VDDC
+XH1 RS EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XH2 NC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XH3 NV EN VDDC VDDA sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* estimated wire loads
+XW1 IBIAS VSS cparasitic c=10f
+XW2 EN VSS cparasitic c=10f
+XW3 VBN VSS cparasitic c=50f
+XW4 PG VSS cparasitic c=10f
+XW5 ENB VSS cparasitic c=2f
+XW6 RS VSS cparasitic c=5f
+XW7 NR VSS cparasitic c=5f
+XW8 NV VSS cparasitic c=5f
+XW9 NB VSS cparasitic c=5f
+XW10 NC VSS cparasitic c=5f
+XW11 NP VSS cparasitic c=5f
 .ends lq_bias
