@@ -1,7 +1,8 @@
 * lq_trimdac: sign-magnitude trim DAC at the output pin, 10 nA steps from -150 to +150 nA
 * T3..T0 pick 80/40/20/10 nA of NMOS units; T4 = 1 sinks the sum from OUT, T4 = 0 turns it
 * round through a PMOS mirror and sources it. Unselected units run into VDDC so the reference
-* never changes load.
+* never changes load. Whenever the mirror has nothing to source (code 0 or T4 = 1), a keeper
+* unit holds its diode and SUM at their operating voltage and the mirror's copy goes to VDDC.
 .subckt lq_trimdac VDDA VSS VDDC EN VBN VBNC VBPC T4 T3 T2 T1 T0 OUT
 
 * bit complements
@@ -13,6 +14,36 @@ XI2N T2B T2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.6
 XI2P T2B T2 VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XI3N T3B T3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XI3P T3B T3 VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XI4N T4B T4 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XI4P T4B T4 VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* zero magnitude: Z = not (T3 or T2 or T1 or T0), two gates high at most
+XA32N1 O32 T3B A32 VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XA32N2 A32 T2B VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XA32P1 O32 T3B VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XA32P2 O32 T2B VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XA10N1 O10 T1B A10 VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XA10N2 A10 T0B VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XA10P1 O10 T1B VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XA10P2 O10 T0B VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZP1 AZ O32 VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZP2 Z O10 AZ VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZN1 Z O32 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XZN2 Z O10 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* SINK = T4 and not Z: OUT to SUM only when there is something to sink
+XKP1 AK T4B VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XKP2 SINK Z AK VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XKN1 SINK T4B VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XKN2 SINK Z VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* IDLE = T4 or Z: the sign mirror has nothing to source
+XDP1 AD T4 VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDP2 IDLEB Z AD VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XDN1 IDLEB T4 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XDN2 IDLEB Z VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIDN IDLE IDLEB VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XIDP IDLE IDLEB VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * 0.5 uA from a half J unit into ten 50 nA PMOS units
 XR0 NR VBN VSS VSS sg13_hv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -70,9 +101,55 @@ XB3_7 D3 NU VSS VSS sg13_hv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XS3 D3 T3 SUM VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XU3 D3 T3B VDDC VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* sign: sink straight from OUT, or source through a PMOS mirror
-XSN OUT T4 SUM VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XSP PS T4 SUM VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* keeper, 10 nA into the sign mirror's diode while the mirror is idle
+XBK DK NU VSS VSS sg13_hv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XSK PS IDLE DK VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XUK DK IDLEB VDDC VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* sign: sink straight from OUT, or source through a PMOS mirror. At code 0 SUM stays on the
+* mirror's diode for either sign, so the keeper holds it and nothing is drawn from OUT.
+XSN OUT SINK SUM VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XSP PS SINK SUM VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMS1 PS PS VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMS2 OUT PS VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMS2 DS PS VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* mirror output to OUT, or to VDDC while idle; PMOS switches, because an NMOS gate at VDDC has
+* too little overdrive over OUT at 3.0 V to pass 150 nA
+XSO DS IDLE OUT VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XDO DS IDLEB VDDC VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* estimated wire loads
+XW1 T4 VSS cparasitic c=10f
+XW2 T3 VSS cparasitic c=10f
+XW3 T2 VSS cparasitic c=10f
+XW4 T1 VSS cparasitic c=10f
+XW5 T0 VSS cparasitic c=10f
+XW6 OUT VSS cparasitic c=10f
+XW7 T4B VSS cparasitic c=2f
+XW8 T3B VSS cparasitic c=2f
+XW9 T2B VSS cparasitic c=2f
+XW10 T1B VSS cparasitic c=2f
+XW11 T0B VSS cparasitic c=2f
+XW12 O32 VSS cparasitic c=2f
+XW13 O10 VSS cparasitic c=2f
+XW14 A32 VSS cparasitic c=2f
+XW15 A10 VSS cparasitic c=2f
+XW16 AZ VSS cparasitic c=2f
+XW17 Z VSS cparasitic c=2f
+XW18 AK VSS cparasitic c=2f
+XW19 SINK VSS cparasitic c=2f
+XW20 AD VSS cparasitic c=2f
+XW21 IDLEB VSS cparasitic c=2f
+XW22 IDLE VSS cparasitic c=2f
+XW23 NR VSS cparasitic c=5f
+XW24 PR VSS cparasitic c=5f
+XW25 NPO VSS cparasitic c=5f
+XW26 NU VSS cparasitic c=5f
+XW27 D0 VSS cparasitic c=5f
+XW28 D1 VSS cparasitic c=5f
+XW29 D2 VSS cparasitic c=5f
+XW30 D3 VSS cparasitic c=5f
+XW31 DK VSS cparasitic c=5f
+XW32 SUM VSS cparasitic c=5f
+XW33 PS VSS cparasitic c=5f
+XW34 DS VSS cparasitic c=5f
 .ends lq_trimdac
