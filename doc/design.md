@@ -74,6 +74,8 @@ lq_bias drives VBN from a 4 µA PMOS mirror into a cascoded replica of four J un
 VBPC with 2 µA each. With EN low it parks VBN at VSS and both cascode lines at VDDC. Every PMOS
 mirror whose gate floats towards VDDA when the reference stops (the VBN mirror in lq_bias, the
 trim DAC's 50 nA unit) reaches its low node through a PMOS cascode on VBPC, so in the parked
-state no gate sees more than VDDC (doc/notes/parked-gate-stress.md). VBNC and VBPC carry 8.4 pF
+state no gate sees more than VDDC (doc/notes/parked-gate-stress.md). The reference diode PG is
+then held at VDDA by a few-nA leak, and the nodes between two off devices are switched to VDDC,
+so no node of lq_bias is left without a path while parked. VBNC and VBPC carry 8.4 pF
 of MIM decoupling each, which holds the switch edges' kicks on them under 1 %
 (doc/notes/bias-line-kick.md).
