@@ -109,7 +109,8 @@ All tests (pytest, then `signoff run` on every configuration, then the pending l
 
 ## CI time
 
-No whole-macro run completes yet, so the CI time is not yet what it will be. The filter alone
+No whole-macro run completes yet, so the CI time is not yet what it will be, and the macro's
+CPU seconds per clock period with second-order integration are not measured. The filter alone
 costs about 1 s of CPU per clock period at 50 kHz with the 0.5 µs print step the decks use
 (a 50 ns print step made it three times slower, since ngspice caps its time step at the print
 step). The clock path alone, with the first-order integration it needs, costs about 20 s per
@@ -127,3 +128,4 @@ macro benches must get cheaper before they fit the 4 CPU-hour budget.
 | `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit a4d0f67 (adds biasstart) | | 24.3 min wall; CPU time not recorded |
 | `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit 4386847 | | 140.8 CPU-min (user, `/usr/bin/time`), 23.8 min wall |
 | `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit a5df8b8 | | 128.5 CPU-min (user, `/usr/bin/time`), 22.8 min wall |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit f9d8129 (PWL clock, IBIAS source) | | 120.5 CPU-min (user, `/usr/bin/time`), 24.5 min wall |
