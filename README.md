@@ -58,18 +58,20 @@ rail, shifters, clock generator) runs with first-order integration, and the macr
 points with the clock stopped run as well. `make sine300` runs the macro for 300 cycles of a
 ±1 µA, 1 kHz sine at each corner and prints the cycles completed; it has not completed a run yet.
 The filter alone, with ideal clock phases and bias lines at its pins (block testbench
-`benches/filter_step.sp`), shows the response the specification asks for:
+`benches/filter_step.sp`), shows the response the specification asks for. The figures below are
+from single-bench runs after wire loads were added to every node of the analog cells; the step
+tail at tt rose from 0.45 to 1.42 nA with them, and which load does it is not isolated:
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| filter_function (fs/fo) | 12.12 to 12.62 | 12.346 at tt (12.321 to 12.354 over the corners) | schematic, lq_filter block testbench | `signoff run signoff/lattice_quarter.toml` (filterstep, 50 and 25 kHz) |
+| filter_function (fs/fo) | 12.12 to 12.62 | 12.361 to 12.369 at tt (12.322 to 12.355 at slow_cold and fast_hot) | schematic, lq_filter block testbench, cells with wire loads on every node | `signoff sim signoff/lattice_quarter.toml filterstep --corner C`, each corner (50 and 25 kHz) |
 | filter_settle | ≤ 40 cycles | 21 cycles at every corner | schematic, same run | same |
-| filter_tail | ≤ 5 nA p-p | 0.45 nA at tt (0.37 to 0.46 over the corners) | schematic, same run | same |
-| filter_loop_pm | ≥ 45° | 54.4° at tt (51.0° fast_hot, 57.2° slow_cold) | schematic, lq_filter block testbench, phase 1 frozen at ±1 µA | `signoff sim signoff/lattice_quarter.toml filterstab --corner C`, each corner |
+| filter_tail | ≤ 5 nA p-p | 1.42 nA at tt (0.37 to 0.46 at slow_cold and fast_hot) | schematic, same run | same |
+| filter_loop_pm | ≥ 45° | 54.3° at tt (50.8° fast_hot) | schematic, lq_filter block testbench, phase 1 frozen at ±1 µA | `signoff sim signoff/lattice_quarter.toml filterstab --corner C`, each corner |
 | filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748 and 3.748 at tt (4.733 to 4.749 and 3.741 to 3.749 over the corners) | schematic, same run | same |
-| bias_startup | ≤ 50 µs | 20.4 µs from the supply ramp, 8.4 µs from the EN edge at tt (at most 20.7 µs over the corners) | schematic, lq_bias, lq_drvrail and the EN shifter driving lq_filter, phases ideal (`benches/bias_startup.sp`) | `signoff sim signoff/lattice_quarter.toml biasstart --corner C`, each corner |
+| bias_startup | ≤ 50 µs | 20.4 µs from the supply ramp at tt (at most 20.5 µs over the corners; 8.3 µs from the EN edge) | schematic, lq_bias, lq_drvrail and the EN shifter driving lq_filter, phases ideal (`benches/bias_startup.sp`) | `signoff sim signoff/lattice_quarter.toml biasstart --corner C`, each corner |
 | clock_nonoverlap | ≥ 50 ns | 86.5 ns at tt (86.5 to 87.8 over the corners) | schematic, drive rail, shifters and clock generator (`benches/clock.sp`) | `signoff sim signoff/lattice_quarter.toml clock --corner C`, each corner |
-| parked_rating | ≤ 3.3 V at fast_hot | 3.1976 V (EN low, CLK held low and high; with the bias-line capacitors) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
+| parked_rating | ≤ 3.3 V at fast_hot | 3.1851 V (EN low, CLK held low and high) | schematic, whole macro at its operating point (`benches/static.sp`) | `signoff sim signoff/lattice_quarter.toml static --corner fast_hot` |
 | function_tt, function, gain_fo, gain_2fo, step_*, thd, offset_*, idd, loop_pm, startup | as locked | not measured | the macro deck stops | pending |
 | rail_excursion (own row) | ≤ 0.3 V at slow_cold and fast_hot | not measured | the devices deck runs the macro, which stops | pending |
 | dr, model_match, logic_*, flow_* | as locked | not built | | pending |
