@@ -1,11 +1,12 @@
 * clock: non-overlap of the gate-switch phases and make-before-break of the steering pairs,
 * CLK at 50 kHz from the fixture's PWL through the shifter, 0.1 pF on each phase line
-.param fs=50k tclk=20u vth={(vdd-0.6)/2}
+.param fs=50k tclk=20u clklo=0 vth={(vdd-0.6)/2}
 * supplies on from t = 0, EN low: the run starts from the parked operating point
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 .include clock_pwl.inc
-VEN EN 0 pwl(0 0 10u 0 10.01u {vddd})
+* EN's edge in 1 ns segments, as the clock's
+VEN EN 0 pwl(0 0 10u 0 {10u+1n} {vddd*0.1} {10u+2n} {vddd*0.2} {10u+3n} {vddd*0.3} {10u+4n} {vddd*0.4} {10u+5n} {vddd*0.5} {10u+6n} {vddd*0.6} {10u+7n} {vddd*0.7} {10u+8n} {vddd*0.8} {10u+9n} {vddd*0.9} {10u+10n} {vddd*1})
 XRAIL VDDA 0 VDDC lq_drvrail
 XLCLK VDDD VDDC 0 CLK CLKH lq_lvlup
 XLEN VDDD VDDC 0 EN ENH lq_lvlup

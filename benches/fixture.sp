@@ -5,7 +5,7 @@
 .include ../cells/lq_biquad1.spice
 .include ../cells/lq_biquad2.spice
 
-.param fs=50k tclk=20u tramp=20u ramp=0 ten=10u en=1 trim_code=0
+.param fs=50k tclk=20u tramp=20u ramp=0 ten=10u en=1 trim_code=0 clklo=0
 .param iin_dc=0 iin_amp=0 fin=1k tsig=0 istep=0 tstep=1
 
 * supplies: on from t = 0 with EN low, so the run starts from the parked operating point, or
@@ -33,8 +33,9 @@ IBIAS VDDA IBIAS pwl(0 {1u*(1-ramp)} {tramp} 1u)
 RBIAS VDDA IBIAS 100meg
 CBIAS IBIAS 0 2p
 
-* static pins: enable and the sign-magnitude trim code
-VEN EN 0 pwl(0 0 {ten} 0 {ten+10n} {vddd*en})
+* static pins: enable, its 10 ns edge typed in 1 ns segments as the clock's are (clock_pwl.py),
+* and the sign-magnitude trim code
+VEN EN 0 pwl(0 0 {ten} 0 {ten+1n} {vddd*en*0.1} {ten+2n} {vddd*en*0.2} {ten+3n} {vddd*en*0.3} {ten+4n} {vddd*en*0.4} {ten+5n} {vddd*en*0.5} {ten+6n} {vddd*en*0.6} {ten+7n} {vddd*en*0.7} {ten+8n} {vddd*en*0.8} {ten+9n} {vddd*en*0.9} {ten+10n} {vddd*en*1})
 VT4 TRIM4 0 {vddd*(1-sgn(trim_code))/2*abs(sgn(trim_code))}
 VT3 TRIM3 0 {vddd*(floor(abs(trim_code)/8)-2*floor(abs(trim_code)/16))}
 VT2 TRIM2 0 {vddd*(floor(abs(trim_code)/4)-2*floor(abs(trim_code)/8))}

@@ -12,8 +12,10 @@
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VMID VMID 0 {vdd/2}
-VEN EN 0 pwl(0 {vddd*frozen} {ten} {vddd*frozen} {ten+10n} {vddd})
-VCLK CLK 0 pulse({vddd*frozen} {vddd} {tclk} 10n 10n {0.5/fs-10n} {1/fs})
+VEN EN 0 pwl(0 {vddd*frozen} {ten} {vddd*frozen} {ten+1n} {vddd*(frozen+(1-frozen)*0.1)} {ten+2n} {vddd*(frozen+(1-frozen)*0.2)} {ten+3n} {vddd*(frozen+(1-frozen)*0.3)} {ten+4n} {vddd*(frozen+(1-frozen)*0.4)} {ten+5n} {vddd*(frozen+(1-frozen)*0.5)} {ten+6n} {vddd*(frozen+(1-frozen)*0.6)} {ten+7n} {vddd*(frozen+(1-frozen)*0.7)} {ten+8n} {vddd*(frozen+(1-frozen)*0.8)} {ten+9n} {vddd*(frozen+(1-frozen)*0.9)} {ten+10n} {vddd*(frozen+(1-frozen)*1)})
+* the fixture's clock; its low level is VDDD when frozen, so the clock is held high
+.param clklo={vddd*frozen}
+.include clock_pwl.inc
 IBIAS VDDA IBIAS 1u
 RBIAS VDDA IBIAS 100meg
 CBIAS IBIAS 0 2p

@@ -13,6 +13,10 @@ HERE = Path(__file__).resolve().parent
 STAGES = 8
 STAGE_LENGTH = 4
 STAGE_CAP_SIDE = 6
+# The first stage takes CLK's fast edge from the shifter, and its own 4 um channel's gate-drain
+# capacitance kicked its output 0.3 V beyond VDDC on a 6 um square (3.498 V on the next stage's
+# gate at fast_hot, above the 3.3 V rating). Four times the MIM cuts the kick to about a quarter.
+FIRST_CAP_SIDE = 12
 
 
 class Cell:
@@ -81,7 +85,8 @@ def clkgen():
     for stage in range(1, STAGES + 1):
         out = "CLKD" if stage == STAGES else f"D{stage}"
         chain += cell.inv(f"D{stage}", out, previous, STAGE_LENGTH)
-        chain.append(f"XD{stage}C {out} VSS cap_cmim w={STAGE_CAP_SIDE}u l={STAGE_CAP_SIDE}u")
+        side = FIRST_CAP_SIDE if stage == 1 else STAGE_CAP_SIDE
+        chain.append(f"XD{stage}C {out} VSS cap_cmim w={side}u l={side}u")
         previous = out
     cell.lines += ["",
                    "* delay: CLKD is CLK late by the non-overlap. A chain of short steps, each a few ns,",

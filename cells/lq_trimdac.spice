@@ -112,6 +112,10 @@ XSN OUT SINK SUM VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.
 XSP PS SINK SUM VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMS1 PS PS VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMS2 DS PS VDDA VDDA sg13_hv_pmos w=1u l=15u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* parked, the keeper's unit is off and the diode would float towards VDDA with SUM on it, so an
+* NMOS gate at SINK (low) would see all of VDDA; this switch holds PS, and SUM with it, at VDDC
+* while EN is low. Running, its gate sits at VDDC and PS below VDDC, so it is off.
+XPH PS EN VDDC VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * mirror output to OUT, or to VDDC while idle; PMOS switches, because an NMOS gate at VDDC has
 * too little overdrive over OUT at 3.0 V to pass 150 nA
 XSO DS IDLE OUT VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u

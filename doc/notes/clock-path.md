@@ -10,9 +10,11 @@ back through the K gates). The gate switches therefore open one delay before the
 steered (advance_ns in the clock bench).
 
 The delay is a chain of eight long-channel inverters (L = 4 µm), each loading a 6 µm square of
-MIM. Each stage takes a few ns, so no stage sits long in its linear region. An earlier draft used
-500 kΩ of rhigh into 0.2 pF and a Schmitt trigger, and every run stopped at the Schmitt
-trigger's flip on that ramp (doc/notes/transient-convergence.md).
+MIM, and the first a 12 µm square. The first stage takes the shifter's fast edge, and its own
+gate-drain capacitance kicked its output 0.3 V beyond VDDC on the smaller square (3.498 V on the
+next stage's gate at fast_hot). Each stage takes a few ns, so no stage sits long in its linear
+region. An earlier draft used 500 kΩ of rhigh into 0.2 pF and a Schmitt trigger, and every run
+stopped at the Schmitt trigger's flip on that ramp (doc/notes/transient-convergence.md).
 
 Init holds every switch closed from enable to the next CLK falling edge that follows a CLK high,
 so each memory starts as a diode on its own node. CS charges from VDDC while CLK is high and
@@ -26,27 +28,31 @@ Newton's iterates.
 
 | Clock bench (signoff sim, schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| non-overlap, ns | 88.7 | 108.8 | 76.5 |
-| steering overlap, ns | 1.67 | 2.14 | 1.40 |
-| switch-off advance, ns | 89.7 | 110.1 | 77.3 |
-| init after EN, µs | 20.07 | 20.07 | 20.10 |
+| non-overlap, ns | 101.2 | 123.6 | 87.1 |
+| steering overlap, ns | 1.61 | 2.07 | 1.35 |
+| switch-off advance, ns | 102.1 | 124.9 | 87.8 |
+| init after EN, µs | 20.06 | 20.06 | 20.13 |
 
 With EN low and the clock running, each share goes to VSS through the reset device, about 20 nA
 at 50 kHz.
 
 ## Level shifter
 
-`lq_lvlup` stays ratioed: an NMOS pull-down at VDDD levels against a 1 µA long-channel PMOS
-load. At 2 µm the pull-down stopped the slow_cold clock bench 0.6 ns after a CLK rising edge (no
-iterate beyond 6 V, VDDD 1.08 V at -40 C). At 4 µm it runs at every corner.
+`lq_lvlup` is a cross-coupled shifter: two NMOS pull-downs driven by A and by an inverter on
+VDDD, two 0.5 µm / 1 µm PMOS crossed between N1 and N2, and an output inverter on N1. It draws
+no static current, as the architecture asks. Without VDDD both pull-downs are off, and a keeper
+NMOS on N2 (gate N1) with a MOS capacitor on N2 makes the latch rest with Y low, so EN reads off
+and the trim code reads 0.
 
-A cross-coupled shifter was built and checked, but it is not in the cell. With it, the static
-bench's operating point at fast_hot failed ("timestep too small" in the operating point), where
-the ratioed shifter gives 3.1851 V for parked_rating. The latch needs a defined state in the
-operating point before it can go in. That design had an input NMOS pair of 4 µm / 0.6 µm driven
-by A and by an inverter on VDDD, two 0.5 µm / 1 µm cross-coupled PMOS, and a keeper NMOS with a
-MOS capacitor so that it rests with Y low without VDDD. Scratch checks at ss, -40 C, VDDC 2.35 V,
-VDDD 1.08 V: Y rises within 10 ns and falls in 12.7 ns after A, and draws under 1 pA from VDDC.
+An earlier ratioed shifter (an NMOS pull-down against a 1 µA long-channel PMOS load) drew 1 µA
+while its input was high, and the cross-coupled cell was first set aside because the static
+bench's operating point at fast_hot failed with it. With the parked input and the trim DAC's
+sign mirror held (see the DAC's and `lq_top`'s comments), every operating point of the static
+bench is found by Newton with the cross-coupled cell (parked_rating 3.1870 V at fast_hot). The
+stops that were blamed on the ratioed shifter's slow node came from the simulator's steps at the
+corners of the CLK and EN sources (doc/notes/transient-convergence.md): both shifters stopped a
+run 3 ns into some edge, and both run once each edge has a corner every nanosecond. The idd
+deck at tt reads 101.66 µA with the cross-coupled cells against 102.85 µA with the ratioed ones.
 
 ## A cheaper variant, not taken yet
 
@@ -60,6 +66,6 @@ grows from 13 to 21 ns to 43 to 51 ns (10 to 90 %), a slower ramp into the gates
 
 The same study found that both cells stop in about one run of fourteen when only the bench's
 maximum time step is moved (0.18 to 0.22 µs), and always a few ns after a CLK rising edge, while
-the clock generator is idle and only the CLK shifter's node N is moving. The ratioed shifter,
-whose N sits under a 1 µA load, is therefore the remaining weak node of the clock path, and a
-shifter without a high-impedance node is the next step.
+the clock generator is idle and only the CLK shifter's node N is moving. Those stops look like
+the ones at the corners of the CLK source (doc/notes/transient-convergence.md), but the study ran
+the ratioed shifter with two corners an edge and was not repeated with the 1 ns corners.

@@ -47,6 +47,11 @@ floats while the time step is long.
 | idd, slow_cold, three-step init staircase | 60.0006 µs, on a CLK edge in init | no iterate beyond 6 V; TC resting between steps near the Schmitt threshold | one share lifts TC to 0.9 VDDC |
 | startup, tt, 5 µs ramp, committed cells | 2.63 µs | the seven shifter outputs, CLKH and the delay chain's nodes all passing their threshold at once (0.86 V to 0.58 V in 20 ns) as VDDC crosses about 1.1 V | ramp of 20 µs; runs of 1, 2 and 20 µs complete, 5 µs does not |
 | stab, tt, its own supply ramp | 2.64 µs | as above | starts parked, supplies on |
+| gain, fast_hot, ratioed shifter | 10.0003 µs, 0.3 ns into the EN edge | the step named IIN, which sat at 2.65 V with EN low (no path for the sensor's current); with the cross-coupled shifter and the 1 ns corners below the run passes that edge, IIN still parked as before | a corner every 1 ns through each edge |
+| clock, fast_hot, cross-coupled shifter | 40.003 µs, 3 ns into a CLK rising edge | no iterate beyond 4.2 V (SWSOA models); points accepted at the edge's start, +1 ns and +3 ns, while CLK was at 0.4 V and nothing had switched; the step from there failed, and so did every retry down to 2.5e-19 s | a PWL corner every 1 ns through each edge (below) |
+| the same cell with small changes (no keeper, 20 fF on Y, input inverter L, wider PMOS) | 10.003, 100.003 µs or none | each stop 3 ns into an EN or CLK edge; which edge stops moves with any change | as above; all six variants run |
+| the same, CLK and EN from smooth B sources (tanh edges, no break points) | 9.856 µs | the parked macro on 200 ns steps; the step that crossed EN's whole rise failed | not taken |
+| startup, slow_cold, committed cells with 1 ns corners | 11.16 µs, supply ramp | VDDC near 0.96 V: the clock generator's gates all between the rails, ON1B moving 0.2 V in 5 ns with 5 ns steps | open |
 
 The first rule that came out of this is the old one for latches and Schmitt triggers: their input
 must move fast, on an edge that the simulator also sees as a break point. The second is that no
@@ -74,6 +79,19 @@ each other, not with the table above.
 
 Every cheaper setting stops somewhere, and every setting that makes the fragile deck run costs
 1.8 to 5 times as much. We keep gear 2 at reltol 1e-4 and make the circuit robust instead.
+
+## Corners inside each edge
+
+The stops that remained after the circuit repairs fell 0.3 to 3 ns into an edge of a PWL source
+(CLK or EN) and moved from edge to edge with any change of a device or a setting, so a long run
+met one sooner or later. ngspice restarts after each corner with short steps (points at +1 ns
+and +3 ns in the case above) and then lengthens them while the shifter and the gates behind it
+switch, and the step that fails covers that switching. Typing each 10 ns edge as ten 1 ns segments of the same ramp caps the step while the input moves.
+With it, every cell variant of the table above ran the clock bench at fast_hot, and the run cost
+no more (34.6 s of CPU against 37.9 s for the same cell with two corners an edge), because fewer
+steps were rejected. `benches/clock_pwl.py` types the clock so, and the fixture's EN edge has the
+same corners. Maximum step 10 ns, trapezoidal integration and first order also ran the fast_hot
+case, and reltol 1e-3 stopped at a CLK falling edge.
 
 ## The clock source
 
