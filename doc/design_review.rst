@@ -161,25 +161,28 @@ not yet in the cells.
        still stops at 20.08 µs at tt, 80 ns after the first CLK edge.
      - high
      - Fixed in part: wire loads on every internal node; ``lq_clkgen`` rebuilt with every stack
-       midpoint held, an inverter-chain delay and an init that ends on a CLK edge; the shifter's
-       pull-down widened; benches start from the parked operating point; KLU in place of Sparse
-       1.3. Each stop, its first runaway node and its fix are in
-       doc/notes/transient-convergence.md. The start-up bench's supply ramp still stops.
+       midpoint held, an inverter-chain delay and an init that ends on a CLK edge; benches start
+       from the parked operating point; KLU in place of Sparse 1.3; each 10 ns edge of the CLK
+       and EN sources typed as ten 1 ns segments, which removed the stops 0.3 to 3 ns into an
+       edge; the shifters cross-coupled. Each stop, its first runaway node and its fix are in
+       doc/notes/transient-convergence.md. The start-up bench's supply ramp still stops at
+       slow_cold.
      - every macro bench at the three corners; ``make sine300`` (300 cycles, each corner).
    * - R13
      - ``lq_clkgen``'s long-channel delay inverter kicks PH1S to −0.76 V when PH1 falls,
        forward-biasing a drain junction beside the memories.
      - high
      - Fixed for the clock generator: the delay inverter is gone (a chain of short stages into
-       MIM); running at tt no node leaves the rails by more than 0.09 V. Open for IIN: parked,
-       with the sensor still driving ±1 µA, the pin has no path and sits 0.70 V below VSS.
+       MIM); running, no node leaves the rails by more than 0.11 V at fast_hot. Open for IIN:
+       parked, with the sensor still driving ±1 µA, the pin has no path and sits on a junction
+       below VSS. A hold switch to VDDC was tried and taken out (doc/notes/parked-input.md).
      - ``devices`` (row ``rail_excursion``, slow_cold and fast_hot; pending).
    * - R14
      - Steering pairs and gate switches all change within 3 ns of each other at each edge, with
        about 1 ns of make-before-break overlap at tt.
      - medium
-     - Fixed: the K read-back holds each leg closed until its partner has fallen, 1.40 to
-       2.14 ns over the corners, and the gate switches open one delay (77 to 110 ns) before
+     - Fixed: the K read-back holds each leg closed until its partner has fallen, 1.35 to
+       2.07 ns over the corners, and the gate switches open one delay (88 to 125 ns) before
        their drains are steered.
      - ``clock`` (own row ``clock_overlap``, at least 0.5 ns at every corner).
    * - R15
@@ -200,5 +203,6 @@ not yet in the cells.
      - The fixture's ``pulse()`` clock stops every run at a CLK edge once time passes about
        0.5 ms (ngspice breakpoint arithmetic), whatever the circuit.
      - high
-     - Fixed: CLK is a plain PWL with every edge typed out by ``benches/clock_pwl.py``.
+     - Fixed: CLK is a plain PWL with every edge typed out by ``benches/clock_pwl.py``, each
+       10 ns edge in ten 1 ns segments.
      - ``make sine300`` once the macro runs; every macro bench past 1 ms.

@@ -2,29 +2,20 @@
 
 ## Where it stands
 
-The whole macro (`lq_top` in `benches/fixture.sp`) now runs its transients with the project's
-settings (`reltol=1e-4 method=gear gmin=1e-15`, second order). The runs that completed, all from
-the parked operating point (supplies on at t = 0, EN rising at 10 µs):
+The whole macro (`lq_top` in `benches/fixture.sp`) runs its transients with the project's
+settings (`reltol=1e-4 method=gear gmin=1e-15 klu`, second order), from the parked operating
+point (supplies on at t = 0, EN rising at 10 µs). Since each edge of the CLK and EN sources has
+a corner every nanosecond (below), the step, gain and THD decks run through at slow_cold and
+fast_hot as well as at tt. The start-up bench's supply ramp still stops at slow_cold, where the
+steering interlock of `lq_clkgen` resolves while VDDC passes 0.92 V. The results of the
+fresh-clone CI run are in the README.
 
-| Bench, corner | Simulated | CPU | Result |
-|---|---|---|---|
-| idd, tt | 640 µs | 444 s | 102.85 µA |
-| idd, fast_hot | 640 µs | 416 s | 103.78 µA |
-| idd, slow_cold | 640 µs | over 1766 s | not finished in the 30-minute limit |
-| gain, tt | 2 × 56 cycles | 1603 s | +0.006 dB at fs/12.5, -0.007 dB at fs/6.25 |
-| stab, tt | 2 × 15.5 cycles, then AC | 870 s | least margin 55.2 deg |
-| devices, tt | 25 cycles running, parked, headroom | 1131 s | V_GS at most 2.99 V, 0.09 V beyond a rail running, 0.70 V parked (IIN), headroom 0.151 V |
-| clock, all three corners | 230 µs | about 50 s | runs |
-
-These are schematic figures from `signoff sim` runs with Sparse 1.3, the solver of the time. The
-macro costs about 14 s of CPU per 50 kHz clock period at tt, against about 1 s for the filter
-alone with ideal phases. Slow_cold cost several times more (the idd deck had not reached 640 µs
-after 30 minutes). The whole difference was in Sparse 1.3's factorisation: for the same 120 µs,
-the same time points and the same iterations, the factor time was 711 s at slow_cold against
-12.5 s at tt. KLU (`klu` in `[spice]`) factors both in about 6 s, so the idd deck at slow_cold
-then took 359 s (101.92 µA). KLU in turn stalled on the first-order `biasstart` deck (over 20
-minutes against under 3 with Sparse 1.3), so that deck selects Sparse 1.3 itself. The results of
-the fresh-clone CI run are in the README.
+The macro costs about 14 s of CPU per 50 kHz clock period (idd deck at tt, 640 µs: 451 s),
+against about 1 s for the filter alone with ideal phases. Sparse 1.3 cost several times more at
+slow_cold, all of it in the factorisation: for the same 120 µs, the same time points and the
+same iterations, the factor time was 711 s at slow_cold against 12.5 s at tt. KLU (`klu` in
+`[spice]`) factors both in about 6 s. KLU in turn stalled on the first-order `biasstart` deck
+(over 20 minutes against under 3 with Sparse 1.3), so that deck selects Sparse 1.3 itself.
 
 ## What stopped the runs, and the fixes
 
@@ -80,16 +71,33 @@ each other, not with the table above.
 Every cheaper setting stops somewhere, and every setting that makes the fragile deck run costs
 1.8 to 5 times as much. We keep gear 2 at reltol 1e-4 and make the circuit robust instead.
 
+Measured again with the 1 ns corners and the cross-coupled shifters (idd deck at tt, 640 µs,
+scratch copies of one `signoff sim` run side by side, CPU time from `/usr/bin/time`; the cells
+of these runs still had a parked-input switch that was later taken out):
+
+| Setting | idd, tt | Result |
+|---|---|---|
+| gear 2, reltol 1e-4 (chosen) | 455 s | 101.661 µA |
+| reltol 3e-4 | 335 s | 101.655 µA |
+| trapezoidal | 336 s | 101.674 µA |
+| trtol 20 | 345 s | 101.655 µA |
+| reltol 3e-4 and trtol 20 | | stops at 11.77 µs, 1.8 µs after the EN edge (the step deck too) |
+| trapezoidal and reltol 3e-4 | | stops at 11.95 µs |
+
+The single changes save about a quarter, but the pairs stop while the bias lines charge after
+EN, so the chosen settings stay. At slow_cold, trtol 1 runs the start-up bench's supply ramp
+past the point (11.16 µs) where the chosen settings stop; it costs about twice as much.
+
 ## Corners inside each edge
 
 The stops that remained after the circuit repairs fell 0.3 to 3 ns into an edge of a PWL source
 (CLK or EN) and moved from edge to edge with any change of a device or a setting, so a long run
 met one sooner or later. ngspice restarts after each corner with short steps (points at +1 ns
 and +3 ns in the case above) and then lengthens them while the shifter and the gates behind it
-switch, and the step that fails covers that switching. Typing each 10 ns edge as ten 1 ns segments of the same ramp caps the step while the input moves.
-With it, every cell variant of the table above ran the clock bench at fast_hot, and the run cost
-no more (34.6 s of CPU against 37.9 s for the same cell with two corners an edge), because fewer
-steps were rejected. `benches/clock_pwl.py` types the clock so, and the fixture's EN edge has the
+switch, and the step that fails covers that switching. Typing each 10 ns edge as ten 1 ns
+segments of the same ramp caps the step while the input moves. With it, every cell variant of
+the table above ran the clock bench at fast_hot, and the run cost no more (34.6 s of CPU against
+37.9 s for the same cell with two corners an edge). `benches/clock_pwl.py` types the clock so, and the fixture's EN edge has the
 same corners. Maximum step 10 ns, trapezoidal integration and first order also ran the fast_hot
 case, and reltol 1e-3 stopped at a CLK falling edge.
 
