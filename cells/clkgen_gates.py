@@ -93,14 +93,17 @@ def clkgen():
                    "* in place of one RC ramp: a slow ramp into a high-gain stage stopped the transient."]
     cell.lines += chain + cell.inv("D0", "CLKDB", "CLKD")
 
-    cell.node("CS", "TC")
+    cell.node("CS", "TC", "TX")
     cell.lines += ["",
                    "* init: every switch stays closed from enable to the next CLK falling edge, so each memory",
                    "* starts as a diode on its own node. CS takes a charge from VDDC while CLK is high and",
                    "* shares it with TC when CLK falls, so the Schmitt trigger flips on that edge and never on",
-                   "* a slow ramp. While EN is low TC is held at VSS, and the shared charge (about 20 nA at",
-                   "* 50 kHz with the clock running) goes to VSS.",
-                   cell.mos("TA", "CS", "CLKB", "VDDC", "p", 0.5),
+                   "* a slow ramp. While EN is low TC is held at VSS and CS takes no charge: a share into",
+                   "* the held TC lifted it 0.3 V on each CLK falling edge and kicked INIT and RUN beyond",
+                   "* the rails through the gates on TC.",
+                   cell.mos("TE", "TX", "ENB", "VDDC", "p", 0.5),
+                   cell.mos("TA", "CS", "CLKB", "TX", "p", 0.5),
+                   cell.mos("TH", "TX", "ENB", "VSS", "n", 0.5),
                    cell.mos("TB", "TC", "CLK", "CS", "p", 0.5),
                    cell.mos("TR", "TC", "ENB", "VSS", "n", 0.5),
                    "* keeper: holds TC low through init, so TC and CS never float while the supply",

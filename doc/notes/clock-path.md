@@ -31,10 +31,13 @@ Newton's iterates.
 | non-overlap, ns | 101.2 | 123.6 | 87.1 |
 | steering overlap, ns | 1.61 | 2.07 | 1.35 |
 | switch-off advance, ns | 102.1 | 124.9 | 87.8 |
-| init after EN, µs | 20.06 | 20.06 | 20.13 |
+| init after EN, µs | 20.05 | 20.06 | 20.12 |
 
-With EN low and the clock running, each share goes to VSS through the reset device, about 20 nA
-at 50 kHz.
+With EN low, CS takes no charge (a PMOS in its charging path is gated by ENB). Before, each
+share went to VSS through the reset device, but it first lifted the held TC by 0.3 V on every CLK
+falling edge, and the kick through the gates on TC reached INIT and RUN: the devices bench read
+3.29 V across the keeper's gate and 3.31 V from gate to drain of the NOR device that makes RUN at
+fast_hot, against the 3.3 V rating.
 
 ## Level shifter
 
