@@ -48,7 +48,7 @@ sine300: cells
 	    > build/sine300/$$corner.txt 2>&1 ) & \
 	done; wait
 	@status=0; for corner in $(SINE_CORNERS); do \
-	  cycles=$$(sed -n 's/.*cycles_completed = \([0-9]*\).*/\1/p' build/sine300/$$corner.txt | tail -n 1); \
+	  cycles=$$(sed -n 's/.*cycles_completed *= *\([0-9]*\).*/\1/p' build/sine300/$$corner.txt | tail -n 1); \
 	  cpu=$$(sed -n 's/^cpu_s = //p' build/sine300/$$corner.txt); \
 	  echo "$$corner: $${cycles:-0} of 300 cycles, $$cpu s of CPU"; \
 	  grep -m 1 -i "timestep too small" build/sine300/$$corner.txt || true; \

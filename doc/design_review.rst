@@ -166,14 +166,14 @@ not yet in the cells.
        and EN sources typed as ten 1 ns segments, which removed the stops 0.3 to 3 ns into an
        edge; the shifters cross-coupled. Each stop, its first runaway node and its fix are in
        doc/notes/transient-convergence.md. The start-up bench's supply ramp still stops at
-       slow_cold.
+       slow_cold and fast_hot.
      - every macro bench at the three corners; ``make sine300`` (300 cycles, each corner).
    * - R13
      - ``lq_clkgen``'s long-channel delay inverter kicks PH1S to −0.76 V when PH1 falls,
        forward-biasing a drain junction beside the memories.
      - high
      - Fixed for the clock generator: the delay inverter is gone (a chain of short stages into
-       MIM); running, no node leaves the rails by more than 0.11 V at fast_hot. Open for IIN:
+       MIM); running, no node leaves the rails by more than 0.13 V (slow_cold). Open for IIN:
        parked, with the sensor still driving ±1 µA, the pin has no path and sits on a junction
        below VSS. A hold switch to VDDC was tried and taken out (doc/notes/parked-input.md).
      - ``devices`` (row ``rail_excursion``, slow_cold and fast_hot; pending).
@@ -196,9 +196,10 @@ not yet in the cells.
        19.75 cycles after a 1 µA step with 10, 3 and 1 ns phase edges, so the block bench with
        ideal edges does not stand for the macro.
      - medium
-     - Measured: ``lq_top`` with the real phases gives +0.006 dB at fs/12.5 and −0.007 dB at
-       fs/6.25 at tt; the block bench (ideal phases, 10 ns edges) is compared in the README.
-     - ``gain`` (row ``gain_fo``; pending for the extracted core).
+     - Measured: ``lq_top`` with the real phases gives +0.008 dB at fs/12.5 and −0.003 dB at
+       fs/6.25 at tt, −0.017 dB and −0.027 dB at fast_hot (fresh-clone CI run at 97723a2); the
+       block bench (ideal phases, 10 ns edges) is compared in the README.
+     - ``gain`` (rows ``gain_fo`` and ``gain_2fo``, every corner).
    * - R17
      - The fixture's ``pulse()`` clock stops every run at a CLK edge once time passes about
        0.5 ms (ngspice breakpoint arithmetic), whatever the circuit.

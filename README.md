@@ -47,53 +47,63 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 
 ## Results
 
-The whole macro now simulates: `lq_top`, every analog block as transistors, with the real clock
-generator, shifters, drive rail, bias and trim DAC. The figures below are schematic figures from
-the fresh-clone `.ci/run` at e414050 (`signoff run`, each bench at the corners its rows name),
-except where a row says otherwise.
+The whole macro simulates at every corner: `lq_top`, every analog block as transistors, with the
+real clock generator, shifters, drive rail, bias and trim DAC. The figures below are schematic
+figures from the fresh-clone `.ci/run` at 97723a2 (`signoff run`, each bench at the corners its
+rows name), except where a row says otherwise. That run ended SIGNOFF OPEN with 21 of 34 items
+passed.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| function_tt, function (fs/fo, 50 and 25 kHz) | 12.12 to 12.62 | 12.3655, 12.3652 | 12.3645, 12.3643 | 12.3728, 12.3730 | lq_top, step deck |
+| function_tt, function (fs/fo, 50 and 25 kHz) | 12.12 to 12.62 | 12.3667, 12.3664 | 12.3658, 12.3656 | 12.3764, 12.3766 | lq_top, step deck |
 | step_settle | ≤ 40 cycles | 21, 21 | 21, 21 | 21, 21 | same |
-| step_tail | ≤ 5 nA p-p | 0.467, 0.467 | 0.469, 0.468 | 0.448, 0.448 | same |
-| gain_fo (fs/12.5) | ±0.5 dB | +0.0064 dB | stops at 360 µs | stops at 10.0003 µs | lq_top, gain deck |
-| gain_2fo (fs/6.25) | ±1 dB | −0.0066 dB | same run | same run | same |
-| idd | ≤ 160 µA | 102.85 µA | 101.92 µA (`signoff sim`, not a row corner) | 103.78 µA (`signoff sim`, not a row corner) | lq_top, idd deck |
-| loop_pm | ≥ 45° | 55.1° | stops at 11.9 µs | 51.6° | lq_top, stab deck |
-| startup | ≤ 50 µs | stops in the supply ramp (17.4 µs) | stops (11.2 µs) | stops (6.6 µs) | lq_top, start-up deck |
-| thd, thd_full | stretch | no figure (see below) | stops at 260 µs | stops at 10.0003 µs | lq_top, thd deck |
-| device_vgs, device_vgd | ≤ 3.3 V at fast_hot | | | 3.498 V, 3.483 V (first delay stage) | lq_top, devices deck |
-| rail_excursion (own) | ≤ 0.3 V | | 0.807 V (IIN, parked) | 0.563 V (IIN, parked); 0.107 V running | same |
-| headroom | ≥ 0.1 V | | 0.200 V | −0.037 V (S/H memory at −1 µA) | same |
-| clock_nonoverlap (own) | ≥ 50 ns | 88.7 ns | 108.8 ns | 76.5 ns | drive rail, shifters, clock generator |
-| clock_overlap (own) | ≥ 0.5 ns | 1.67 ns | 2.14 ns | 1.40 ns | same |
-| offset_untrimmed, _trimmed, _held | as locked, 16 samples | each sample cut off after 4 minutes | | | lq_top, trim bench |
+| step_tail | ≤ 5 nA p-p | 0.469, 0.477 | 0.468, 0.468 | 0.450, 0.449 | same |
+| gain_fo (fs/12.5) | ±0.5 dB | +0.0077 dB | +0.0065 dB | −0.0171 dB | lq_top, gain deck |
+| gain_2fo (fs/6.25) | ±1 dB | −0.0032 dB | −0.0042 dB | −0.0266 dB | same |
+| thd (±0.5 µA) | ≤ −40 dBc | −75.5 dBc | −74.4 dBc | −69.7 dBc | lq_top, thd deck |
+| thd_full (±1 µA, stretch) | ≤ −46 dBc | −72.4 dBc | −73.7 dBc | −65.8 dBc | same |
+| idd | ≤ 160 µA | 101.68 µA | | | lq_top, idd deck |
+| loop_pm | ≥ 45° | 55.2° | 57.8° | 51.5° | lq_top, stab deck |
+| startup | ≤ 50 µs | 24.79 µs from the ramp, 7.97 µs from EN | stops in the ramp (10.46 µs) | stops in the ramp (6.03 µs) | lq_top, start-up deck |
+| device_vgs, device_vgd | ≤ 3.3 V at fast_hot | | | 3.292 V, 3.289 V | lq_top, devices deck |
+| rail_excursion (own) | ≤ 0.3 V | | 0.130 V running, 0.807 V parked (IIN) | 0.109 V running, 0.563 V parked (IIN) | same |
+| headroom | ≥ 0.1 V | | 0.202 V | −0.037 V (S/H memory cascode at −1 µA) | same |
+| parked_rating (own) | ≤ 3.3 V at fast_hot | | | 3.186 V | static operating points |
+| clock_nonoverlap (own) | ≥ 50 ns | 101.2 ns | 123.6 ns | 87.1 ns | drive rail, shifters, clock generator |
+| clock_overlap (own) | ≥ 0.5 ns | 1.61 ns | 2.07 ns | 1.35 ns | same |
+| bias_startup | ≤ 50 µs | 20.42, 8.43 µs | 20.24, 8.29 µs | 20.47, 8.26 µs | lq_bias, drive rail and EN shifter into lq_filter |
+| offset_untrimmed, _trimmed, _held | as locked, 16 samples | each sample cut off after 1 minute | | | lq_top, trim bench |
 | dr, model_match, logic_*, flow_* | as locked | not built | | | |
 
-The block rows (filter_function, filter_settle, filter_tail, filter_loop_pm, the loop gains,
-parked_rating) passed in the same run, on `lq_filter` with ideal phases and on the static
-operating point. In that run `biasstart` ran out of its 30 minutes under KLU; with Sparse 1.3
-selected in its deck, `signoff sim ... biasstart` gives bias_startup 20.41, 20.36 and 20.46 µs
-from the supply ramp (tt, slow_cold, fast_hot) and 8.3 to 8.4 µs from the EN edge.
+The block rows (filter_function, filter_settle, filter_tail, filter_loop_pm and the loop gains)
+passed in the same run on `lq_filter` with ideal phases: fs/fo 12.356 to 12.369 at tt and 12.322
+at fast_hot, least loop margin 50.8°.
 
 What the runs show:
 
-- The macro's fs/fo is 12.365 at tt against 12.361 to 12.369 for `lq_filter` alone in its block
-  testbench (ideal phases with 10 ns edges, `benches/filter_step.sp`), so the real phases move
-  fs/fo by well under 0.01. The gain error on `lq_top` at fs/12.5 is +0.006 dB at tt.
-- The remaining stops all fall on an edge of a shifted input (0.3 ns after the EN edge at
-  fast_hot, a few ns after CLK rising edges at slow_cold) or in the supply ramp. The ratioed
-  shifter's node N is the weak point (doc/notes/clock-path.md).
-- The first delay stage of `lq_clkgen` is kicked above VDDC by CLKH's edge through its long
-  channel's gate-drain capacitance, so its NMOS sees 3.50 V at fast_hot.
+- The step, gain, THD, stab and devices decks now run through at every corner. The stops of the
+  earlier runs fell 0.3 to 3 ns into an edge of the CLK or EN source, where ngspice lengthened its
+  step across the shifter's switching; each 10 ns edge is now typed as ten 1 ns segments
+  (doc/notes/transient-convergence.md). The start-up deck's supply ramp still stops at
+  slow_cold and fast_hot, while the clock generator's gates pass their thresholds with VDDC.
+- The shifters are cross-coupled and draw no static current; idd fell from 102.85 µA to
+  101.68 µA at tt.
+- The block testbench drives `lq_filter` with ideal phases with 10 ns edges
+  (`benches/filter_step.sp`). Its fs/fo is 12.356 to 12.369 at tt against 12.366 for the macro
+  with the real phases, so the phase edges move fs/fo by about 0.01 at tt; at fast_hot the block
+  bench reads 12.322 and the macro 12.376. The gain error of `lq_top` at fs/12.5 is +0.008 dB at
+  tt and −0.017 dB at fast_hot.
+- At the end of init the share leaves TC at mid-rail for one cycle at fast_hot, and the Schmitt
+  trigger then draws 26 µA from VDDC (doc/notes/clock-path.md). This is why the start-up row's
+  enable figure at fast_hot reads about 61 µs (scratch reading of the CI run's record; the row
+  has no value at that corner because the ramp case stopped).
 - With EN low and the sensor still driving ±1 µA, IIN has no path and sits on a junction below
-  VSS.
-- The THD deck's record was cut to 50 samples in this run, which the sine fit rejects (50
-  samples for 50 fitted terms); it is back to 100 samples.
-- `make sine300` stopped at tt at 4.82 ms, 240 of its 300 cycles, on a CLK rising edge (2737 s
-  of CPU), and at slow_cold at 240 µs, 11 cycles, on a CLK rising edge. At fast_hot it had passed
-  the EN edge but had not finished when these figures were written.
+  VSS (doc/notes/parked-input.md).
+- `make sine300` (300 cycles of a ±1 µA, 1 kHz sine, all three corners side by side, run while
+  the CI run above shared the machine): tt 300 of 300 cycles (4335 s of CPU), fast_hot 300 of 300
+  (3917 s). At slow_cold the run reached its 90-minute limit without a stop after 4296 s of CPU,
+  so its cycle count is unknown; the target's summary printed 0 for every corner because its
+  parser expected spaces around `=`, which is fixed.
 
 ## Getting started
 
@@ -126,24 +136,28 @@ All tests (pytest, then `signoff run` on every configuration, then the pending l
 
 ## CI time
 
-The whole macro costs about 11 to 14 s of CPU per 50 kHz clock period at tt and fast_hot with
-the project's settings (gear 2, reltol 1e-4, KLU), against about 1 s for the filter alone with
-ideal phases (idd deck: 444 s at tt and 416 s at fast_hot for 640 µs, 359 s at slow_cold with
-KLU; `signoff sim`). With Sparse 1.3 slow_cold cost several times as much, all of it in the
-matrix factorisation (854 s against 77 s with KLU for the same 120 µs, same time points). Each
-CLK edge costs about 350 accepted time points, set mostly by the clock generator's burst of
-gates; a cheaper variant is described in doc/notes/clock-path.md.
+The whole macro costs about 14 s of CPU per 50 kHz clock period at tt with the project's
+settings (gear 2, reltol 1e-4, KLU), against about 1 s for the filter alone with ideal phases
+(idd deck, 640 µs from the parked operating point: 451 s at tt in a `signoff sim` run, 697 s in
+the CI run below, where eight decks shared the machine). With Sparse 1.3 slow_cold cost several
+times as much, all of it in the matrix factorisation (854 s against 77 s with KLU for the same
+120 µs, same time points). Each CLK edge costs about 350 accepted time points, set mostly by the
+clock generator's burst of gates; a cheaper variant is described in doc/notes/clock-path.md.
+Single cheaper settings (reltol 3e-4, trapezoidal, trtol 20) each save about a quarter, and
+pairs of them stop after the EN edge (doc/notes/transient-convergence.md).
 
 | Run | Cycles | CPU time |
 |---|---|---|
-| idd, tt (whole macro, from the parked operating point) | 32 | 444 s |
-| step, one corner (two records at 50 and 25 kHz) | 2 × 111 | 49 to 54 min each in the `.ci/run` at e414050 |
-| clock, one corner | 11.5 | about 50 s |
-| `make sine300`, tt (stopped at 240 cycles) | 240 | 2737 s |
-| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit f9d8129 (every macro deck stopped early) | | 120.5 CPU-min (user, `/usr/bin/time`), 24.5 min wall |
-| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit e414050 (the macro simulates) | | 484 CPU-min (user, `/usr/bin/time`), 86 min wall |
+| idd, tt (whole macro, from the parked operating point) | 32 | 451 s |
+| step, one corner (two records at 50 and 25 kHz) | 2 × 111 | about 45 min each in the `.ci/run` at 97723a2 |
+| thd, one corner (two records of 131 cycles) | 2 × 131 | about 60 min each in the same run |
+| clock, one corner | 11.5 | 34 to 50 s |
+| `make sine300`, tt and fast_hot, beside the CI run | 300 | 4335 s and 3917 s |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit e414050 | | 484 CPU-min (user, `/usr/bin/time`), 86 min wall |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit 97723a2 (every deck but the start-up ramp runs through) | | 565 CPU-min (user, `/usr/bin/time`), 96 min wall |
 
-The run at e414050 is over the 4 CPU-hour budget (`ci_time` in `signoff/pending`). Of its 484
-CPU-minutes the macro decks at three corners take most, the 16 trim samples 64 (each cut off
-after 4 minutes), and `biasstart` 90, because KLU stalled on that deck; it now uses Sparse 1.3
-and takes about 3 minutes at tt.
+The run at 97723a2 is over the 4 CPU-hour budget (`ci_time` in `signoff/pending`). The step and
+THD decks at three corners take about 315 of its 565 CPU-minutes. The 16 trim samples are cut
+off after 1 minute each, because a sample costs some 50 CPU-minutes at this cost a cycle; the
+offset rows need reads an order of magnitude cheaper.
+

@@ -72,3 +72,22 @@ maximum time step is moved (0.18 to 0.22 µs), and always a few ns after a CLK r
 the clock generator is idle and only the CLK shifter's node N is moving. Those stops look like
 the ones at the corners of the CLK source (doc/notes/transient-convergence.md), but the study ran
 the ratioed shifter with two corners an edge and was not repeated with the 1 ns corners.
+
+## Found at the end of init, not fixed yet
+
+A start-up run at fast_hot (EN rising with CLK at 60 µs, 25 kHz, node voltages of every
+clock-generator node written) shows two faults at the share that ends init. The share lifts TC
+only to 2.1 V, not to 0.9 VDDC, and as INIT falls TC is dragged down to 1.31 V. Both come from
+the keeper TK: its 0.5 µm × 100 µm channel is on while INIT is high, so its gate-drain
+capacitance (a few tens of fF) loads TC and couples INIT's fall into it. With TC left at
+mid-rail the Schmitt trigger's PMOS stack conducts into its own feedback device for the whole
+first cycle, 26 µA from VDDC, until the next share at the following CLK falling edge lifts TC to
+2.72 V. VDDC sags 0.3 V meanwhile, and the bias lines follow it by 1.7 % through the reference
+branch's cascode, whose gate is VDDC, which is why the start-up bench misses its row at
+fast_hot. The same share couples TC's rise into INIT, which reaches 3.56 V for a few ns at
+fast_hot, beyond the 3.3 V rating; the devices bench judges from 40 µs on and so does not see
+the end of init at 30 µs.
+
+The fix planned is a keeper of a few µm² in place of the 50 µm² channel, and a weak PMOS that
+pulls TC to VDDC once INIT is low, so the end of init latches at full level; TR still resets it
+when EN falls.

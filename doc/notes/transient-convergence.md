@@ -6,8 +6,8 @@ The whole macro (`lq_top` in `benches/fixture.sp`) runs its transients with the 
 settings (`reltol=1e-4 method=gear gmin=1e-15 klu`, second order), from the parked operating
 point (supplies on at t = 0, EN rising at 10 µs). Since each edge of the CLK and EN sources has
 a corner every nanosecond (below), the step, gain and THD decks run through at slow_cold and
-fast_hot as well as at tt. The start-up bench's supply ramp still stops at slow_cold, where the
-steering interlock of `lq_clkgen` resolves while VDDC passes 0.92 V. The results of the
+fast_hot as well as at tt. The start-up bench's supply ramp still stops at slow_cold (where the
+steering interlock of `lq_clkgen` resolves while VDDC passes 0.92 V) and at fast_hot. The results of the
 fresh-clone CI run are in the README.
 
 The macro costs about 14 s of CPU per 50 kHz clock period (idd deck at tt, 640 µs: 451 s),
@@ -42,7 +42,7 @@ floats while the time step is long.
 | clock, fast_hot, cross-coupled shifter | 40.003 µs, 3 ns into a CLK rising edge | no iterate beyond 4.2 V (SWSOA models); points accepted at the edge's start, +1 ns and +3 ns, while CLK was at 0.4 V and nothing had switched; the step from there failed, and so did every retry down to 2.5e-19 s | a PWL corner every 1 ns through each edge (below) |
 | the same cell with small changes (no keeper, 20 fF on Y, input inverter L, wider PMOS) | 10.003, 100.003 µs or none | each stop 3 ns into an EN or CLK edge; which edge stops moves with any change | as above; all six variants run |
 | the same, CLK and EN from smooth B sources (tanh edges, no break points) | 9.856 µs | the parked macro on 200 ns steps; the step that crossed EN's whole rise failed | not taken |
-| startup, slow_cold, committed cells with 1 ns corners | 11.16 µs, supply ramp | VDDC near 0.96 V: the clock generator's gates all between the rails, ON1B moving 0.2 V in 5 ns with 5 ns steps | open |
+| startup, slow_cold, cells with 1 ns corners | 11.16 µs, supply ramp | no iterate beyond 4.2 V (SWSOA models); VDDC at 0.92 V, the clock generator's gates all between the rails, the steering interlock (ON1B) resolving 0.2 V in 5 ns on 5 ns steps; trtol 1 runs past it | open; after the init share was gated by EN the CI run stopped at 10.46 µs at slow_cold and 6.03 µs at fast_hot, both in the ramp |
 
 The first rule that came out of this is the old one for latches and Schmitt triggers: their input
 must move fast, on an edge that the simulator also sees as a break point. The second is that no
