@@ -6,10 +6,10 @@
 # The edge times are expressions of tclk, fs and vddd, so alterparam and reset still move them.
 #
 # Each 10 ns edge is typed as ten 1 ns segments of the same straight ramp. With only its two
-# corners, ngspice took steps of 1 ns and 2 ns after the first corner and then one step to the
-# second, across the whole switching of the shifter and the gates behind it; that Newton solve
-# failed, and every retry started from its iterate (doc/notes/transient-convergence.md). A
-# corner every nanosecond caps the step while the input moves and costs no more in all.
+# corners, ngspice restarted with short steps after the first corner and then lengthened them
+# while the shifter and the gates behind it switched, and runs stopped 0.3 to 3 ns into some
+# edge (doc/notes/transient-convergence.md). A corner every nanosecond caps the step while the
+# input moves and cost no more in the runs measured.
 #
 # The low level is the parameter clklo (0 in the fixture); the stab bench sets it to VDDD to
 # hold the clock high.
