@@ -90,4 +90,7 @@ the end of init at 30 µs.
 
 The fix planned is a keeper of a few µm² in place of the 50 µm² channel, and a weak PMOS that
 pulls TC to VDDC once INIT is low, so the end of init latches at full level; TR still resets it
-when EN falls.
+when EN falls. A scratch run of the same start-up case at fast_hot with TK at 0.5 µm × 10 µm and
+a 0.5 µm × 4 µm PMOS from VDDC to TC gated by INIT (not in the cell, no other bench or corner
+run) shows TC at VDDC 0.3 µs after the share, no crowbar, VBN steady, every bias line within 1 %
+7.8 µs after EN, and INIT's peak at the share down to 3.34 V, still above the rating.
