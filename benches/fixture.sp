@@ -5,15 +5,16 @@
 .include ../cells/lq_biquad1.spice
 .include ../cells/lq_biquad2.spice
 
-.param fs=50k tclk=20u tramp=20u ramp=0 ten=10u en=1 trim_code=0 clklo=0
+.param fs=50k tclk=20u tramp=20u ramp=0 ten=10u en=1 trim_code=0 clklo=0 vstep=0 tsupply=1
 .param iin_dc=0 iin_amp=0 fin=1k tsig=0 istep=0 tstep=1
 
 * supplies: on from t = 0 with EN low, so the run starts from the parked operating point, or
 * ramped from zero over tramp with ramp = 1 (the start-up bench). Newton is least certain in
-* the ramp, where every node passes through weak inversion at once.
-VDDA VDDA 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+* the ramp, where every node passes through weak inversion at once. VDDA steps by vstep over
+* 10 us at tsupply (the trim bench's held reads).
+VDDA VDDA 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd} {tsupply} {vdd} {tsupply+10u} {vdd+vstep})
 VDDD VDDD 0 pwl(0 {vddd*(1-ramp)} {tramp} {vddd})
-VMID VMID 0 pwl(0 {vdd/2*(1-ramp)} {tramp} {vdd/2})
+VMID VMID 0 pwl(0 {vdd/2*(1-ramp)} {tramp} {vdd/2} {tsupply} {vdd/2} {tsupply+10u} {(vdd+vstep)/2})
 
 * sensor: ideal current into IIN, 100 Mohm and 10 pF to VMID
 * The 1 kohm in series with the sensor capacitance sits at 16 MHz, far above the band. With an

@@ -7,12 +7,12 @@
 set wr_singlescale
 set wr_vecnames
 
-* 30 cycles to settle from power-up, the step in cycle 30, 80 cycles after it
+* 15 cycles to settle from the enable edge, the step in cycle 15, 80 cycles after it
 let fsv = 50e3
 let period = 1/fsv
-let tstepv = 20e-6 + 30.25*period
-let tstop = 20e-6 + 111*period
-let first = 20e-6 + 25.95*period + 5e-9
+let tstepv = 20e-6 + 15.25*period
+let tstop = 20e-6 + 96*period
+let first = 20e-6 + 10.95*period + 5e-9
 alterparam fs = $&fsv
 alterparam tstep = $&tstepv
 reset
@@ -26,9 +26,9 @@ echo amplitude = 1e-6 >> step50.info
 
 let fsv = 25e3
 let period = 1/fsv
-let tstepv = 20e-6 + 30.25*period
-let tstop = 20e-6 + 111*period
-let first = 20e-6 + 25.95*period + 5e-9
+let tstepv = 20e-6 + 15.25*period
+let tstop = 20e-6 + 96*period
+let first = 20e-6 + 10.95*period + 5e-9
 alterparam fs = $&fsv
 alterparam tstep = $&tstepv
 reset

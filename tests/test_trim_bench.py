@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ def standin_offset(vdd, temperature, code):
 def run_bench(tmp_path, fixture=CASES / "trim_fixture.sp", header=CASES / "trim_header.sp",
               netlist=CASES / "trim_netlist.sp", extra=()):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(SIGNOFF_DIR=str(tmp_path))
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDDD="1.2")
     if header:
         environment["SIGNOFF_HEADER"] = str(header)
     if netlist:
@@ -50,9 +51,49 @@ def test_trim_and_held_offsets_of_the_standin(tmp_path):
     assert found["offset_trimmed_na"] == [pytest.approx(standin_offset(3.3, 27, -12), abs=0.01)]
     assert found["dac_step_na"] == [pytest.approx(9.0, abs=0.01)]
 
-    held = [standin_offset(vdd, temperature, -12) for vdd, temperature in trim_bench.HELD_CONDITIONS]
+    held = [standin_offset(vdd, temperature, -12)
+            for temperature in trim_bench.HELD_TEMPERATURES for vdd in trim_bench.HELD_SUPPLIES]
     assert found["offset_held_na"] == [pytest.approx(value, abs=0.01) for value in held]
     assert (tmp_path / "trim_ngspice.log").is_file()
+
+
+def test_search_changes_the_pins_inside_one_transient(tmp_path):
+    done = run_bench(tmp_path)
+    assert done.returncode == 0, done.stderr
+    log = (tmp_path / "trim_ngspice.log").read_text()
+    halts = [float(value) for value in re.findall(r"condition met: stop\s+when time > (\S+)", log)]
+
+    # trim transient: first read 30 cycles after the clock starts at 20 us, then a read 3 cycles after
+    # each of the four code changes; each held transient halts once, at its supply step
+    assert halts == pytest.approx([620e-6, 680e-6, 740e-6, 800e-6, 860e-6, 620e-6, 620e-6])
+    assert log.count("\nDoing analysis at TEMP = -40.000000") == 2
+
+
+def test_output_still_decaying_at_the_first_read_fails(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text((CASES / "trim_fixture.sp").read_text() + "Idecay 0 iout exp(50n 0 0 200u 10 1)\n")
+    done = run_bench(tmp_path, fixture)
+    assert done.returncode == 1
+    assert "first read at code 0: not settled" in done.stderr and done.stdout == ""
+
+
+def test_dac_that_settles_slowly_after_a_code_change_fails(tmp_path):
+    # the DAC's current reaches the pin through a 50 us lag
+    netlist = tmp_path / "netlist.sp"
+    text = (CASES / "trim_netlist.sp").read_text().replace("Bdac 0 iout", "Bdac 0 lag")
+    netlist.write_text(text.replace(".ends", "Rlag lag 0 1Meg\nClag lag 0 50p\nGlag 0 iout lag 0 1u\n.ends"))
+    done = run_bench(tmp_path, netlist=netlist)
+    assert done.returncode == 1
+    assert "read at code -10: not settled" in done.stderr and done.stdout == ""
+
+
+def test_missing_core_supply_level_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(CASES / "trim_header.sp"),
+                       SIGNOFF_NETLIST=str(CASES / "trim_netlist.sp"))
+    done = subprocess.run([sys.executable, "-m", "lq.trim_bench", "--fixture", str(CASES / "trim_fixture.sp")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 1 and "SIGNOFF_VDDD is not set" in done.stderr
 
 
 def test_negative_offset_takes_a_positive_code(tmp_path):
@@ -110,6 +151,8 @@ def test_circuit_that_does_not_load_fails(tmp_path):
     assert done.returncode == 1 and "did not load" in done.stderr
 
 
-def test_too_few_cycles_fails(tmp_path):
-    done = run_bench(tmp_path, extra=("--cycles", "5"))
-    assert done.returncode == 1 and "fewer than 8" in done.stderr
+def test_clock_that_starts_late_gives_too_few_samples(tmp_path):
+    fixture = tmp_path / "fixture.sp"
+    fixture.write_text((CASES / "trim_fixture.sp").read_text().replace("tclk=20u", "tclk=400u"))
+    done = run_bench(tmp_path, fixture)
+    assert done.returncode == 1 and "fewer than the 12" in done.stderr
