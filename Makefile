@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells test pytest signoff sim sine300 pending clean
+.PHONY: all cells test pytest signoff sim sine300 cost pending clean
 
 all: cells
 
@@ -54,6 +54,16 @@ sine300: cells
 	  grep -m 1 -i "timestep too small" build/sine300/$$corner.txt || true; \
 	  [ "$${cycles:-0}" -ge 300 ] || status=1; \
 	done; exit $$status
+
+# benchmark: lq_top and lq_filter alone (ideal phases) side by side at tt for the same 20 cycles;
+# prints CPU seconds, accepted and rejected points a clock period for each, and their ratio
+cost: cells
+	@mkdir -p build/cost
+	@for bench in costtop costfilter; do \
+	  signoff sim signoff/lattice_quarter.toml $$bench --corner tt -j 1 --out build/cost/$$bench \
+	    > build/cost/$$bench.txt 2>&1 & \
+	done; wait
+	python3 -m lq.cost build/cost/costtop/spec/costtop/tt/run.log build/cost/costfilter/spec/costfilter/tt/run.log --cycles 20
 
 clean:
 	rm -rf build
