@@ -330,38 +330,45 @@ def _rating_lines(found, lv_present):
     return lines
 
 
-def rating(runner, devices, stimulus, stop, judge_from, title):
+def judged(devices, record, title):
+    """Rating and rail-excursion lines of one record."""
     nodes = _nodes(devices) | {SUPPLY}
-    time, vectors = runner.transient(stimulus, stop, judge_from, nodes)
-    record = Record(time, vectors)
     found = peaks(devices, record)
     beyond = excursion(nodes, record)
-    return [f"{title}, judged {judge_from * 1e6:g} to {stop * 1e6:g} us",
+    return [title,
             *_rating_lines(found, any(device.oxide == "lv" for device in devices)),
             f"rail_excursion_v = {beyond.value:.4f}",
             f"  farthest beyond VSS or VDDA: {beyond.node} at {beyond.time * 1e6:.3f} us"]
 
 
-def headroom(runner, saturated, fs, settle_cycles, clock_start, folder):
+def rating(runner, devices, stimulus, stop, judge_from, title):
+    time, vectors = runner.transient(stimulus, stop, judge_from, _nodes(devices) | {SUPPLY})
+    return judged(devices, Record(time, vectors), f"{title}, judged {judge_from * 1e6:g} to {stop * 1e6:g} us")
+
+
+def headroom(runner, devices, saturated, fs, settle_cycles, clock_start, judge_from, folder):
+    """Saturation margins late in each phase of the last cycle, and the ratings over each whole record."""
     stop = clock_start + settle_cycles / fs
-    start = stop - 2 / fs
-    nodes = _nodes(saturated)
+    nodes = _nodes(devices) | {SUPPLY}
     opvars = [opvar(device, name) for device in saturated for name in ("vdss", "ids")]
-    snapshots = []
+    lines, snapshots = [], []
     for level in DC_EXTREMES:
         # The step lands a quarter period after the first clock edge. A step on the edge itself
         # stopped the transient with "timestep too small" at IIN.
         stimulus = {"en": 1, "iin_dc": 0, "iin_amp": 0, "istep": level, "tstep": clock_start + 0.25 / fs}
-        time, vectors = runner.transient(stimulus, stop, start, nodes, opvars)
+        time, vectors = runner.transient(stimulus, stop, judge_from, nodes, opvars)
+        lines += judged(devices, Record(time, {node: vectors[node] for node in nodes - {GROUND}}),
+                        f"running at {level * 1e6:+g} uA DC, judged {judge_from * 1e6:g} to {stop * 1e6:g} us")
         instants = phase_instants(time, vectors[CLOCK], 1 / fs)
         for phase, instant in zip((1, 2), instants):
             state = f"x {level * 1e6:+g} uA phase {phase}"
-            snapshots.append(snapshot(state, time, vectors, nodes, saturated, instant))
+            snapshots.append(snapshot(state, time, vectors, _nodes(saturated), saturated, instant))
 
     found = margins(saturated, snapshots)
     Path(folder, "devices_headroom.txt").write_text(margin_table(found))
     worst, off = least_margin(found)
-    return [f"headroom: DC input {', '.join(f'{level * 1e6:+g}' for level in DC_EXTREMES)} uA after "
+    return lines + [
+            f"headroom: DC input {', '.join(f'{level * 1e6:+g}' for level in DC_EXTREMES)} uA after "
             f"{settle_cycles} cycles, late in each phase",
             f"min_margin_v = {worst.value:.4f}",
             f"  least margin: {worst.device} at {worst.state} ({worst.time * 1e6:.2f} us), "
@@ -372,7 +379,7 @@ def headroom(runner, saturated, fs, settle_cycles, clock_start, folder):
             f"margin_devices = {len(saturated)}"]
 
 
-def run(fixture, fs, tone_cycles, parked_time, settle_cycles, judge_from, clock_start):
+def run(fixture, fs, tone_cycles, parked_time, parked_dc_time, settle_cycles, judge_from, clock_start):
     """The printed lines of the bench and the errors of the stages that failed."""
     header, netlist = _input("SIGNOFF_HEADER"), _input("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -380,7 +387,7 @@ def run(fixture, fs, tone_cycles, parked_time, settle_cycles, judge_from, clock_
         raise BenchError("SIGNOFF_DIR is not set to a folder")
     if not Path(fixture).is_file():
         raise BenchError(f"fixture {fixture} is not a file")
-    if tone_cycles < 1 or clock_start + tone_cycles / fs <= judge_from or parked_time <= judge_from:
+    if tone_cycles < 1 or clock_start + tone_cycles / fs <= judge_from or min(parked_time, parked_dc_time) <= judge_from:
         raise BenchError(f"the records must run past the start of judging at {judge_from * 1e6:g} us")
     if settle_cycles < 3:
         raise BenchError("headroom needs at least 3 cycles: the step, then two whole cycles")
@@ -403,11 +410,17 @@ def run(fixture, fs, tone_cycles, parked_time, settle_cycles, judge_from, clock_
         describe = f"{TONE_FREQUENCY / 1e3:g} kHz tone of {TONE_AMPLITUDE * 1e6:g} uA peak at fs {fs / 1e3:g} kHz"
 
         # A failed transient leaves the session usable, so the other stages still report before we exit non-zero.
-        stages = (("running", lambda: rating(runner, devices, {"en": 1, **tone}, clock_start + tone_cycles / fs,
+        stages = [("running", lambda: rating(runner, devices, {"en": 1, **tone}, clock_start + tone_cycles / fs,
                                              judge_from, f"running: {describe}")),
                   ("parked", lambda: rating(runner, devices, {"en": 0, **tone}, parked_time, judge_from,
-                                            f"parked with EN low: {describe}")),
-                  ("headroom", lambda: headroom(runner, saturated, fs, settle_cycles, clock_start, folder)))
+                                            f"parked with EN low: {describe}"))]
+        for level in DC_EXTREMES:
+            dc = {"en": 0, "iin_dc": level, "istep": 0, "iin_amp": 0}
+            stages.append((f"parked at {level * 1e6:+g} uA",
+                           lambda dc=dc, level=level: rating(runner, devices, dc, parked_dc_time, judge_from,
+                                                             f"parked with EN low at {level * 1e6:+g} uA DC")))
+        stages.append(("headroom", lambda: headroom(runner, devices, saturated, fs, settle_cycles, clock_start,
+                                                    judge_from, folder)))
         for stage, work in stages:
             try:
                 lines += work()
@@ -426,15 +439,17 @@ def main(argv=None):
                                      description="device voltage and headroom bench")
     parser.add_argument("--fixture", default="benches/fixture.sp")
     parser.add_argument("--fs", type=float, default=50e3)
-    parser.add_argument("--tone-cycles", type=int, default=25, help="clock cycles of the running record")
-    parser.add_argument("--parked-time", type=float, default=300e-6, help="length of the parked record, s")
+    parser.add_argument("--tone-cycles", type=int, default=55, help="clock cycles of the running record")
+    parser.add_argument("--parked-time", type=float, default=1.06e-3, help="length of the parked tone record, s")
+    parser.add_argument("--parked-dc-time", type=float, default=150e-6, help="length of each parked DC record, s")
     parser.add_argument("--settle-cycles", type=int, default=16, help="clock cycles before the headroom instants")
     parser.add_argument("--judge-from", type=float, default=40e-6, help="start of the judged window, s")
     parser.add_argument("--clock-start", type=float, default=20e-6, help="first clock edge of the fixture, s")
     arguments = parser.parse_args(argv)
     try:
         lines, errors = run(arguments.fixture, arguments.fs, arguments.tone_cycles, arguments.parked_time,
-                            arguments.settle_cycles, arguments.judge_from, arguments.clock_start)
+                            arguments.parked_dc_time, arguments.settle_cycles, arguments.judge_from,
+                            arguments.clock_start)
     except (*FAILURES, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -246,13 +246,18 @@ def test_stand_in_on_the_kit(tmp_path):
     assert done.returncode == 0, done.stderr
     found = printed(done)
 
-    # inverters from the rail: the clock's full 3.3 V across gate and source, and gate and drain
-    assert found["max_vgs_v"] == [pytest.approx(3.3, abs=0.02)] * 2
-    assert found["max_vgd_v"] == [pytest.approx(3.3, abs=0.02)] * 2
+    # six records: running and parked with the tone, parked at +1 and -1 uA DC, running at +1 and -1 uA DC.
+    # Inverters from the rail put the clock's full 3.3 V across gate and source, and gate and drain.
+    assert found["max_vgs_v"] == [pytest.approx(3.3, abs=0.02)] * 6
     assert found["max_lv_v"][0] == pytest.approx(3.3, abs=0.02)
-    # every node of the stand-in stays within its rails, up to the inverters' edge kicks
-    assert len(found["rail_excursion_v"]) == 2
-    assert all(0 <= value < 0.3 for value in found["rail_excursion_v"])
+
+    # Parked, the stand-in's input has no path for a current drawn out of the pin, so at -1 uA DC IIN
+    # sits on a junction below VSS; every other record stays within its rails up to the edge kicks.
+    vgd, beyond = found["max_vgd_v"], found["rail_excursion_v"]
+    assert vgd[:3] + vgd[4:] == [pytest.approx(3.3, abs=0.02)] * 5 and vgd[3] > 3.5
+    assert len(beyond) == 6 and beyond[3] > 0.5
+    assert all(0 <= value < 0.3 for value in beyond[:3] + beyond[4:])
+    assert "parked with EN low at -1 uA DC" in done.stdout and "beyond VSS or VDDA: iin at" in done.stdout
     assert found["devices_checked"] == [10]
     assert found["devices_off"] == [1]
     assert found["margin_devices"] == [4]
@@ -282,7 +287,7 @@ def test_a_failed_stage_fails_the_bench_after_the_others_report(tmp_path):
     assert done.returncode != 0
     assert "error: headroom:" in done.stderr
     assert "headroom: failed" in done.stdout
-    assert len(printed(done)["max_vgs_v"]) == 2
+    assert len(printed(done)["max_vgs_v"]) == 4
     assert "min_margin_v" not in printed(done)
 
 
