@@ -3,7 +3,7 @@
 `python3 -m lq.devices_bench` is a command bench for two budgets that sign-off does not check by
 itself (Architecture and budgets, section 6): the kit's voltage rating of every MOS (review finding
 R5) and the saturation margin of the signal path (R9). It loads `$SIGNOFF_HEADER`,
-`$SIGNOFF_NETLIST` and `benches/fixture.sp` into one ngspice session and runs four transients.
+`$SIGNOFF_NETLIST` and `benches/fixture.sp` into one ngspice session and runs six transients.
 
 ## How devices are found
 
@@ -22,24 +22,26 @@ dump replicas, and drops the switches, their dummies and the dump steering switc
 
 | run | EN | input | length | judged |
 |---|---|---|---|---|
-| running | high | 1 kHz tone, 1 µA peak, from the first clock edge | 25 cycles after the clock starts | 40 µs to the end |
-| parked | low | the same tone | 300 µs | 40 µs to the end |
-| headroom +1 µA | high | +1 µA step a quarter period after the first clock edge | 16 cycles | late phase 1 and late phase 2 of the last cycle |
+| running | high | 1 kHz tone, 1 µA peak, from the first clock edge | 55 cycles after the clock starts | 40 µs to the end, a whole tone period |
+| parked | low | the same tone | 1.06 ms | 40 µs to the end, a whole tone period |
+| parked +1 µA, −1 µA | low | ±1 µA DC from the sensor | 150 µs each | 40 µs to the end |
+| headroom +1 µA | high | +1 µA step a quarter period after the first clock edge | 16 cycles | ratings from 40 µs; margins late in phase 1 and late in phase 2 of the last cycle |
 | headroom −1 µA | high | −1 µA, as above | 16 cycles | as above |
 
-The clock of the fixture starts at 20 µs and the supplies are up at 5 µs, so judging from 40 µs
-leaves the ramp out. The late instants are 0.45 T after the rising and the falling CLK edge. Sixteen
-cycles leave the step response within a few percent, which moves a node by a few millivolts only.
-The 25-cycle running record sees the positive half of the tone. The negative extreme of the signal
-path is covered by the −1 µA headroom run.
+The clock of the fixture starts at 20 µs and EN rises at 10 µs, so judging from 40 µs leaves
+the enable edge out. The late instants are 0.45 T after the rising and the falling CLK edge.
+Sixteen cycles leave the step response within a few percent, which moves a node by a few
+millivolts only. The tone records hold both signs of the sensor's current, and the DC records
+its two extremes, running and parked.
 
 ## Figures
 
 | figure | meaning | requirement |
 |---|---|---|
-| `max_vgs_v` | largest \|V_GS\| of any hv MOS (running, then parked) | ≤ 3.3 V |
-| `max_vgd_v` | largest \|V_GD\| of any hv MOS (running, then parked) | ≤ 3.3 V |
-| `max_lv_v` | largest \|V_GS\| or \|V_GD\| of any lv MOS (running, then parked) | ≤ 1.32 V |
+| `max_vgs_v` | largest \|V_GS\| of any hv MOS, once a record | ≤ 3.3 V |
+| `max_vgd_v` | largest \|V_GD\| of any hv MOS, once a record | ≤ 3.3 V |
+| `rail_excursion_v` | largest excursion of any node below VSS or above VDDA, once a record | ≤ 0.3 V |
+| `max_lv_v` | largest \|V_GS\| or \|V_GD\| of any lv MOS, once a record | ≤ 1.32 V |
 | `min_margin_v` | least V_DS − V_DSAT over the headroom set, both inputs and both phases | ≥ 0.1 V |
 | `devices_off` | most headroom devices carrying under 50 nA in any one state | 0 |
 | `devices_checked` | MOS under `xtop` | |
@@ -52,8 +54,10 @@ carrying under 50 nA is counted as off and left out of `min_margin_v`. With EN h
 filter should be off, so a nonzero `devices_off` means a branch ran out of bias current at a signal
 extreme, which is clipping rather than a headroom problem.
 
-Sign-off is to judge the rating figures at fast_hot and the margin at slow_cold and fast_hot. The
-bench itself prints every figure at whatever corner it runs.
+Sign-off judges the rating figures at fast_hot, and the rail excursion, the margin and
+`devices_off` at slow_cold and fast_hot. The bench itself prints every figure at whatever corner
+it runs. It replaces an earlier operating-point bench for the parked ratings, because the parked
+tone and DC records cover the parked state with the clock running.
 
 A stage whose transient or measurement fails prints `<stage>: failed` in place of its figures and
 the error on stderr. The other stages still run and print, and the bench then exits non-zero.
@@ -71,6 +75,5 @@ and drain current, and marks the devices counted as off.
 - ngspice drops names from a `save` line longer than about 1000 characters, and a dropped
   operating-point name then reads back as a single value. We split the save list into short lines
   and check that every vector has as many points as the time axis.
-- Runtime is set by the transients. A clock cycle of the whole macro costs roughly 15 to 20 s of CPU
-  at tt while the clock generator runs and less than half that parked, so the default records
-  (about 70 cycles) take around 20 minutes in one ngspice process.
+- Runtime is set by the transients: about 87 clock cycles running (tone and headroom) and
+  1.4 ms parked, in one ngspice process.
