@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells test pytest signoff sim sine300 cost pending clean
+.PHONY: all cells test pytest signoff sim sine300 cost crossings pending clean
 
 all: cells
 
@@ -64,6 +64,21 @@ cost: cells
 	    > build/cost/$$bench.txt 2>&1 & \
 	done; wait
 	python3 -m lq.cost build/cost/costtop/spec/costtop/tt/run.log build/cost/costfilter/spec/costfilter/tt/run.log --cycles 20
+
+# each block's shortest bench once at the crossings of the ranges (benches/crossings.toml), outside
+# CI; prints every row's line and fails if any bench fails or misses a row
+CROSS_CORNERS ?= fast_hot_low_supply,slow_cold_fast_passives,fast_hot_slow_passives
+CROSS_BENCHES ?= clock biasstart filterstep filterstab
+crossings: cells
+	@mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSS_CORNERS) -j 3 --out build/crossings/$$bench \
+	    > build/crossings/$$bench.txt 2>&1 & \
+	done; wait
+	@status=0; for bench in $(CROSS_BENCHES); do \
+	  echo "== $$bench"; grep -E "^row |error|stopped|failed" build/crossings/$$bench.txt || true; \
+	  ! grep -qE "^row .*(missed|not measured)|error" build/crossings/$$bench.txt || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
