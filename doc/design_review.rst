@@ -207,3 +207,110 @@ not yet in the cells.
      - Fixed: CLK is a plain PWL with every edge typed out by ``benches/clock_pwl.py``, each
        10 ns edge in ten 1 ns segments.
      - ``make sine300`` once the macro runs; every macro bench past 1 ms.
+
+Review of the landings up to 5407124
+------------------------------------
+
+Read on the committed netlists and benches, with scratch runs of copies of the sign-off decks.
+The revision of the plan for these findings (R18 to R25) was reviewed once more, which added R26
+to R30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The macro costs 10 to 14 CPU-s a 50 kHz period against about 1.8 s for ``lq_filter``
+       alone. ``lq_clkgen`` (161 MOS, a nine-stage delay, read-back steering, a charge-share
+       init) switches about 34 gate outputs at some 20 serial instants an edge, and 144 MOS of
+       trim DAC and static shifters are evaluated at every iteration while never switching.
+     - high
+     - @R18_FIX@
+     - ``make cost`` (README, CI time); the CI time of the fresh-clone run.
+   * - R19
+     - Untrimmed offset: 8 mismatch samples of ``lq_filter`` alone read −286 to +244 nA
+       (σ 163 nA against 25 nA); the DC-path devices are 3 to 35 µm².
+     - high
+     - @R19_FIX@
+     - ``make offset-spread``; the offset rows on 16 samples of ``lq_top`` (``trim``).
+   * - R20
+     - Headroom −0.037 V at fast_hot on the S/H memory cascode: VBPC comes from a diode at about
+       ten times the memories' current density, so it follows V_T but not mobility.
+     - high
+     - @R20_FIX@
+     - ``headroom`` at slow_cold and fast_hot (``devices``).
+   * - R21
+     - Parked, the sensor's current has no path at IIN, which sits on a junction below VSS; the
+       devices bench judged only part of a tone period, running and parked.
+     - high
+     - @R21_FIX@ The devices bench records a whole tone period running and parked, and
+       ±1 µA DC running and parked (doc/benches/devices.md).
+     - ``device_vgs``, ``device_vgd``, ``rail_excursion`` (``devices``).
+   * - R22
+     - The bias reference's cascode has its gate on VDDC, which can only source, and the init
+       crowbar sags VDDC by 0.3 V and every bias line by 1.7 % at fast_hot.
+     - medium
+     - @R22_FIX@
+     - ``startup`` at the three corners.
+   * - R23
+     - The sign of the output is judged nowhere: fits use amplitudes and fs/fo divides by the
+       magnitude of the direct term, so an inverting macro passes every row.
+     - medium
+     - Own row ``dc_gain``: the step's final value over its height, 0.97 to 1.03, at every
+       corner.
+     - ``step`` (row ``dc_gain``).
+   * - R24
+     - Each trim read restarted and averaged cycles 21 to 28, where the step response first
+       reaches 1 %, so a start-up residue common to every read at 27 °C was trimmed away.
+     - medium
+     - One transient at the trim condition: the first read after 30 cycles, checked by two
+       windows 8 cycles apart within 1 nA; the search changes the trim pins inside the running
+       transient and reads 3 cycles later, checked by two reads a cycle apart
+       (doc/benches/trim.md).
+     - ``tests/test_trim_bench.py``: a stand-in whose output still decays at the first read,
+       and one whose DAC settles slowly, each fail the sample.
+   * - R25
+     - Signal-path devices under 50 nA leave the headroom set silently, so a memory that cuts
+       off at −1 µA passes.
+     - medium
+     - Own row ``devices_off``, at most 0, at slow_cold and fast_hot.
+     - ``devices`` (row ``devices_off``).
+   * - R26
+     - With PMOS DC-path devices of 200 µm² and J sinks of 500 µm² the offset budget still misses
+       (sec1's D1 copier pair alone 18 nA at IOUT, 32 nA in all against 25 nA).
+     - high
+     - @R26_FIX@
+     - The device table; ``make offset-spread``; the offset rows.
+   * - R27
+     - Init cleared on the first CLK falling edge after EN can end 2 µs after EN, while VBN is
+       still far from its value, so every memory starts 1 to 3.5 µA from its zero-input state.
+     - high
+     - @R27_FIX@
+     - ``clock`` (init_us); ``step`` and ``startup`` at the three corners.
+   * - R28
+     - One sized delay stage for the 50 ns non-overlap has an edge of about 1.6 times its delay,
+       a slow ramp into logic.
+     - high
+     - @R28_FIX@
+     - ``clock`` at the three corners (rows ``clock_nonoverlap``, ``clock_overlap``).
+   * - R29
+     - An NMOS hold of IIN to VSS puts the whole VDDA across the input diode's gates; the
+       earlier hold to VDDC lifted VDDC through a 0.4 µA bleed.
+     - high
+     - @R29_FIX@
+     - ``device_vgs``, ``device_vgd``, ``rail_excursion`` with EN low over a whole tone period
+       and at ±1 µA DC.
+   * - R30
+     - A read 3 cycles after a code change cannot hold two windows 8 cycles apart; a held read
+       15 cycles after a VDDA step still moves; a 25 kHz step record of 15 + 40 cycles has too
+       few samples for fs/fo.
+     - high
+     - Checks as R24 gives them; held reads 30 cycles after VDDA steps to 3.6 V inside the run;
+       the step record is 15 + 80 cycles at both rates, the THD record one tone period
+       (50 samples) after 30 cycles.
+     - ``tests/test_trim_bench.py`` (read times); the CI time table in the README.
