@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells test pytest signoff sim sine300 pending clean
+.PHONY: all cells test pytest signoff sim sine300 offset-spread pending clean
 
 all: cells
 
@@ -57,3 +57,16 @@ sine300: cells
 
 clean:
 	rm -rf build
+
+# design aid, recorded in the offset budget: 8 mismatch samples of lq_filter alone at zero input,
+# ideal phases and bias lines, the output offset after 40 cycles at tt
+offset-spread: cells
+	@mkdir -p build
+	signoff sim signoff/lattice_quarter.toml offsetspread --corner tt --samples 8 -j 2 \
+	  --out build/offset-spread > build/offset-spread.txt 2>&1 || { tail -n 20 build/offset-spread.txt; exit 1; }
+	@for log in build/offset-spread/spec/offsetspread/tt_sample_*/run.log; do \
+	  sample=$${log%/run.log}; sample=$${sample##*_}; \
+	  sed -n "s/^offset_na = /$$sample /p" $$log; \
+	 done | sort -n | awk '{ printf "sample %d: %8.2f nA\n", $$1, $$2; n++; sum += $$2; squares += $$2 * $$2 } \
+	  END { if (n < 8) { print "only " n " of 8 samples ran"; exit 1 } \
+	    mean = sum / n; printf "mean %.2f nA, sigma %.2f nA over %d samples\n", mean, sqrt((squares - n * mean * mean) / (n - 1)), n }'
