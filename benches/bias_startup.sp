@@ -20,7 +20,7 @@
 .subckt bias_block VDDA VDDD VSS IIN IOUT IBIAS EN U1 U1B U1D U1DB U2 U2B U2D U2DB
 XRAIL VDDA VSS VDDC lq_drvrail
 XLEN VDDD VDDC VSS EN ENH lq_lvlup
-XBI VDDA VSS VDDC IBIAS ENH VBN VBNC VBPC lq_bias
+XBI VDDA VSS VDDC IBIAS ENH VBN VBNC VBPC VBPM lq_bias
 BP1 P1 VSS V = V(VDDC) * V(U1)
 BP1B P1B VSS V = V(VDDC) * V(U1B)
 BP1D P1D VSS V = V(VDDC) * V(U1D)
@@ -29,7 +29,7 @@ BP2 P2 VSS V = V(VDDC) * V(U2)
 BP2B P2B VSS V = V(VDDC) * V(U2B)
 BP2D P2D VSS V = V(VDDC) * V(U2D)
 BP2DB P2DB VSS V = V(VDDC) * V(U2DB)
-XF VDDA VSS IIN IOUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
+XF VDDA VSS IIN IOUT VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
 .ends bias_block
 
 VDDA VDDA 0 pwl(0 0 {tramp} {vdd})
@@ -56,7 +56,7 @@ RADC IOUT VMID 400k
 CADC IOUT 0 2p
 
 XTOP VDDA VDDD 0 IIN IOUT IBIAS EN U1 U1B U1D U1DB U2 U2B U2D U2DB bias_block
-.save v(xtop.vbn) v(xtop.vbnc) v(xtop.vbpc) v(vdda)
+.save v(xtop.vbn) v(xtop.vbnc) v(xtop.vbpc) v(xtop.vbpm) v(vdda)
 
 .control
 set wr_singlescale
@@ -66,7 +66,7 @@ set wr_vecnames
 alterparam ten = 1e-9
 reset
 tran 0.1u 200u
-wrdata startup_supply.txt v(xtop.vbn) v(xtop.vbnc) v(xtop.vbpc)
+wrdata startup_supply.txt v(xtop.vbn) v(xtop.vbnc) v(xtop.vbpc) v(xtop.vbpm)
 echo start = 0 > startup_supply.info
 
 * supply up, EN rises at 60 us, at 25 kHz
@@ -74,7 +74,7 @@ alterparam fs = 25e3
 alterparam ten = 60e-6
 reset
 tran 0.1u 260u
-wrdata startup_enable.txt v(xtop.vbn) v(xtop.vbnc) v(xtop.vbpc)
+wrdata startup_enable.txt v(xtop.vbn) v(xtop.vbnc) v(xtop.vbpc) v(xtop.vbpm)
 echo start = 60e-6 > startup_enable.info
 .endc
 .end

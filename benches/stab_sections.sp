@@ -3,23 +3,23 @@
 * keep them in step with the originals.
 
 * YR is lq_coef's Y port (the reader and every mirror on y), Y keeps x and D1's output
-.subckt stab_biquad1 VDDA VSS Y YR S1 S2 NY NS1 NS2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B
-XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.5
+.subckt stab_biquad1 VDDA VSS Y YR S1 S2 NY NS1 NS2 VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B
+XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.5 copier_l=18 sink_l=100
 XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2
-XC VDDA VSS YR S1 S2 NY NS1 NS2 VBN VBNC VBPC lq_coef1
+XC VDDA VSS YR S1 S2 NY NS1 NS2 VBN VBNC VBPM lq_coef1
 .ends stab_biquad1
 
-.subckt stab_biquad2 VDDA VSS Y YR S1 S2 OUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B
-XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2
+.subckt stab_biquad2 VDDA VSS Y YR S1 S2 OUT VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B
+XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2 copier_l=18 sink_l=100
 XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.4
-XC VDDA VSS YR S1 S2 OUT VBN VBNC VBPC lq_coef2
+XC VDDA VSS YR S1 S2 OUT VBN VBNC VBPM lq_coef2
 .ends stab_biquad2
 
-.subckt stab_filter VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB
+.subckt stab_filter VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B P2D P2DB
 XIB VDDA VSS IIN X VBN VBNC VBPC lq_inbuf
 XSH VDDA VSS X Y1 S11 S21 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_sh
-XB1 VDDA VSS Y1 YR1 S11 S21 Y2 S12 S22 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B stab_biquad1
-XB2 VDDA VSS Y2 YR2 S12 S22 O VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B stab_biquad2
+XB1 VDDA VSS Y1 YR1 S11 S21 Y2 S12 S22 VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B stab_biquad1
+XB2 VDDA VSS Y2 YR2 S12 S22 O VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B stab_biquad2
 XOB VDDA VSS O IOUT VBN VBNC VBPC P1 P1B P1D lq_outbuf
 .ends stab_filter
 
@@ -36,12 +36,12 @@ XLT1 VDDD VDDC VSS TRIM1 T1 lq_lvlup
 XLT0 VDDD VDDC VSS TRIM0 T0 lq_lvlup
 
 XCK VDDC VSS CLKH ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_clkgen
-XBI VDDA VSS VDDC IBIAS ENH VBN VBNR VBNC VBPC stab_bias
-XF VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
+XBI VDDA VSS VDDC IBIAS ENH VBN VBNR VBNC VBPC VBPM stab_bias
+XF VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
 XDAC VDDA VSS VDDC ENH VBN VBNC VBPC T4 T3 T2 T1 T0 IOUT lq_trimdac
 .ends stab_top
 
-.subckt stab_bias VDDA VSS VDDC IBIAS EN VBN VBNR VBNC VBPC
+.subckt stab_bias VDDA VSS VDDC IBIAS EN VBN VBNR VBNC VBPC VBPM
 
 * enable, VDDC logic
 XE1 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -54,7 +54,10 @@ XR IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XRA NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRB NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRS RS EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRC PG VDDC RS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cascode, gate at VBPM: parked, PG sits at VDDA while EN is at VSS, and this device leaves the
+* switch's drain to XH1 at VDDC. VBPM parks at VDDC, so no gate sees more than the drive rail, and
+* running it is referred to VDDA, so a sag of VDDC does not reach the reference.
+XRC PG VBPM RS VSS sg13_hv_nmos w=4u l=0.6u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPA PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * parked, the diode carries no current, and this leak of a few nA holds PG at VDDA. Its gate sits
@@ -67,6 +70,10 @@ XPN1 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN2 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN3 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN4 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* cascode, gate at VBPC: parked, VBN is at VSS and PG near VDDA, 3.5 V across a mirror gate at
+* 3.6 V; VBPC parks at VDDC, so this gate sees at most VDDC. Running, it leaves the mirror
+* VDDA - VBPC - V_SG(4 uA) of V_SD: 0.39 V at fast_hot, where its V_SG is 0.82 V (operating
+* point with EN high and the clock stopped).
 XPNC VBNR VBPC NV VDDA sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNB1 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB2 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -80,11 +87,23 @@ XPC2 VBNC PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68
 XNC VBNC VBNC NC VSS sg13_hv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNCS NC EN VSS VSS sg13_hv_nmos w=2u l=0.6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* VBPC: a low-W/L PMOS diode at 2 uA, VDDA - |V_T| - 0.65 V, tracks the memories' threshold
-XPP VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* VBPC, cascode line of the memories and copiers: a replica of their stack at 2 uA. XPD runs at the
+* cascodes' density (0.125 uA a square) and XPT, a memory-length device at 1/3.5 of the memories'
+* density, sits in triode with its gate on the line. Its V_SD is where the memories' drains sit, so
+* the line follows both the threshold and the mobility of the memories.
+XPT XP VBPC VDDA VDDA sg13_hv_pmos w=8.5u l=11.2u ad=2.89p as=2.89p pd=18.68u ps=18.68u
+XPD VBPC VBPC XP VDDA sg13_hv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XNP1 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNP2 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNPS VBPC EN NP VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* VBPM, cascode line of the coefficient mirrors: the same replica at their densities (units of
+* L = 24 um at 0.75 uA a square, cascodes at 0.25 uA a square)
+XMT XM VBPM VDDA VDDA sg13_hv_pmos w=18.3u l=24u ad=6.22p as=6.22p pd=37.28u ps=37.28u
+XMD VBPM VBPM XM VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XNM1 NM IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNM2 NM IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNMS VBPM EN NM VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * decoupling of the cascode lines: each switch edge kicks VBNC by about 1.2 % and VBPC by about
 * 3 % through the cascodes' gate-drain capacitance (biasstart, tt, without these), more while
@@ -93,11 +112,14 @@ XNPS VBPC EN NP VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * drives each line charges it in about 8 us.
 XCNC VBNC VSS cap_cmim w=75u l=75u
 XCPC VDDA VBPC cap_cmim w=75u l=75u
+* the mirrors do not switch, so VBPM needs less
+XCPM VDDA VBPM cap_cmim w=45u l=45u
 
 * parked: VBN to VSS, cascode gates to VDDC (no gate then sees more than VDDC)
 XK1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK2 VBNC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK3 VBPC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK4 VBPM EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * parked: the nodes left between two off devices go to VDDC
 XH1 RS EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -116,4 +138,8 @@ XW8 NV VSS cparasitic c=5f
 XW9 NB VSS cparasitic c=5f
 XW10 NC VSS cparasitic c=5f
 XW11 NP VSS cparasitic c=5f
+XW12 NM VSS cparasitic c=5f
+XW13 XP VSS cparasitic c=5f
+XW14 XM VSS cparasitic c=5f
+XW15 VBPM VSS cparasitic c=20f
 .ends stab_bias

@@ -1,5 +1,5 @@
-* lq_bias: bias lines VBN, VBNC and VBPC from the 1 uA reference at IBIAS; EN low parks them
-.subckt lq_bias VDDA VSS VDDC IBIAS EN VBN VBNC VBPC
+* lq_bias: bias lines VBN, VBNC, VBPC and VBPM from the 1 uA reference at IBIAS; EN low parks them
+.subckt lq_bias VDDA VSS VDDC IBIAS EN VBN VBNC VBPC VBPM
 
 * enable, VDDC logic
 XE1 ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -12,9 +12,10 @@ XR IBIAS IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.6
 XRA NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRB NR IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRS RS EN NR VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* cascode, gate at VDDC: parked, PG sits at VDDA while EN is at VSS, and this device leaves the
-* switch's drain to XH1 at VDDC, so no gate sees more than the drive rail
-XRC PG VDDC RS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* cascode, gate at VBPM: parked, PG sits at VDDA while EN is at VSS, and this device leaves the
+* switch's drain to XH1 at VDDC. VBPM parks at VDDC, so no gate sees more than the drive rail, and
+* running it is referred to VDDA, so a sag of VDDC does not reach the reference.
+XRC PG VBPM RS VSS sg13_hv_nmos w=4u l=0.6u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPA PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * parked, the diode carries no current, and this leak of a few nA holds PG at VDDA. Its gate sits
@@ -43,11 +44,23 @@ XPC2 VBNC PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68
 XNC VBNC VBNC NC VSS sg13_hv_nmos w=1u l=20u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNCS NC EN VSS VSS sg13_hv_nmos w=2u l=0.6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* VBPC: a low-W/L PMOS diode at 2 uA, VDDA - |V_T| - 0.65 V, tracks the memories' threshold
-XPP VBPC VBPC VDDA VDDA sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* VBPC, cascode line of the memories and copiers: a replica of their stack at 2 uA. XPD runs at the
+* cascodes' density (0.125 uA a square) and XPT, a memory-length device at about 1/5 of the
+* memories' density, sits in triode with its gate on the line. Its V_SD (0.38 V at tt) is where the
+* memories' drains sit, so the line follows both the threshold and the mobility of the memories.
+XPT XP VBPC VDDA VDDA sg13_hv_pmos w=5.2u l=11.2u ad=1.768p as=1.768p pd=11.08u ps=11.08u
+XPD VBPC VBPC XP VDDA sg13_hv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XNP1 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNP2 NP IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNPS VBPC EN NP VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* VBPM, cascode line of the coefficient mirrors: the same replica at their densities (units of
+* L = 24 um at 0.75 uA a square, cascodes at 0.25 uA a square)
+XMT XM VBPM VDDA VDDA sg13_hv_pmos w=10.5u l=24u ad=3.57p as=3.57p pd=21.68u ps=21.68u
+XMD VBPM VBPM XM VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XNM1 NM IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNM2 NM IBIAS VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNMS VBPM EN NM VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * decoupling of the cascode lines: each switch edge kicks VBNC by about 1.2 % and VBPC by about
 * 3 % through the cascodes' gate-drain capacitance (biasstart, tt, without these), more while
@@ -56,11 +69,14 @@ XNPS VBPC EN NP VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * drives each line charges it in about 8 us.
 XCNC VBNC VSS cap_cmim w=75u l=75u
 XCPC VDDA VBPC cap_cmim w=75u l=75u
+* the mirrors do not switch, so VBPM needs less
+XCPM VDDA VBPM cap_cmim w=45u l=45u
 
 * parked: VBN to VSS, cascode gates to VDDC (no gate then sees more than VDDC)
 XK1 VBN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK2 VBNC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XK3 VBPC EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XK4 VBPM EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * parked: the nodes left between two off devices go to VDDC
 XH1 RS EN VDDC VDDC sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -79,4 +95,8 @@ XW8 NV VSS cparasitic c=5f
 XW9 NB VSS cparasitic c=5f
 XW10 NC VSS cparasitic c=5f
 XW11 NP VSS cparasitic c=5f
+XW12 NM VSS cparasitic c=5f
+XW13 XP VSS cparasitic c=5f
+XW14 XM VSS cparasitic c=5f
+XW15 VBPM VSS cparasitic c=20f
 .ends lq_bias

@@ -1,12 +1,18 @@
 * lq_diff: SI differentiator, out(n) = in(n-1) - in(n)
 * In phase 2 the memory M1 is a diode on IN and samples the input. In phase 1 M1 holds and the
 * copier M5 is the diode on IN, so M5 takes I_B + in(n-1) - in(n) and M11 repeats it at OUT.
-* bias_ua sets the branch current I_B for the node's step peak at m = 0.5.
-.subckt lq_diff VDDA VSS IN OUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B bias_ua=2
+* bias_ua sets the branch current I_B for the node's step peak at m = 0.5. The output pair (M5,
+* M11 and their sinks J5, J11) is two units a device, so that it can be drawn common-centroid;
+* copier_l and sink_l set the unit lengths, and so their areas, for the offset budget.
+.subckt lq_diff VDDA VSS IN OUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B bias_ua=2 copier_l=8 sink_l=20
 .param wm={bias_ua/0.75*11.2u}
-.param wc={bias_ua/0.75*8u}
+.param wc={bias_ua/2/0.75*copier_l*1u}
+.param wk={bias_ua*8u}
 .param wd={bias_ua/0.75*2u}
 .param wj={bias_ua*1u}
+.param wu={bias_ua/2*0.1*sink_l*1u}
+.param lc={copier_l*1u}
+.param lu={sink_l*1u}
 
 * memory M1, phase 2 diode
 * Vov 0.28 V; 0.5 pF per uA of gate capacitance holds the charge-injection gain error near 0.04 %
@@ -18,22 +24,26 @@ XS1D G1 P2 G1 VDDA sg13_hv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0
 XJ1 NJ1 VBN VSS VSS sg13_hv_nmos w={wj} l=10u ad={wj*0.34u} as={wj*0.34u} pd={2*wj+0.68u} ps={2*wj+0.68u}
 XK1 IN VBNC NJ1 VSS sg13_hv_nmos w={wj} l=1u ad={wj*0.34u} as={wj*0.34u} pd={2*wj+0.68u} ps={2*wj+0.68u}
 
-* copier M5, phase 1 diode; M5 and M11 together match M1's gate area
-XM5 N5 G5 VDDA VDDA sg13_hv_pmos w={wc} l=8u ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XM6 D5 VBPC N5 VDDA sg13_hv_pmos w={wc} l=1u ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+* copier M5, phase 1 diode, two units
+XM5A N5 G5 VDDA VDDA sg13_hv_pmos w={wc} l={lc} ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XM5B N5 G5 VDDA VDDA sg13_hv_pmos w={wc} l={lc} ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XM6 D5 VBPC N5 VDDA sg13_hv_pmos w={wk} l=1u ad={wk*0.34u} as={wk*0.34u} pd={2*wk+0.68u} ps={2*wk+0.68u}
 XS5 G5 P1B D5 VDDA sg13_hv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS5D G5 P1 G5 VDDA sg13_hv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XJ5 NJ5 VBN VSS VSS sg13_hv_nmos w={wj} l=10u ad={wj*0.34u} as={wj*0.34u} pd={2*wj+0.68u} ps={2*wj+0.68u}
+XJ5A NJ5 VBN VSS VSS sg13_hv_nmos w={wu} l={lu} ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
+XJ5B NJ5 VBN VSS VSS sg13_hv_nmos w={wu} l={lu} ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 XK5 D5 VBNC NJ5 VSS sg13_hv_nmos w={wj} l=1u ad={wj*0.34u} as={wj*0.34u} pd={2*wj+0.68u} ps={2*wj+0.68u}
 
 * copier drain steering, make before break
 XT1 D5 P1DB IN VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XT2 D5 P1D DUMP VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* output copy of M5
-XM11 N11 G5 VDDA VDDA sg13_hv_pmos w={wc} l=8u ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XM12 OUT VBPC N11 VDDA sg13_hv_pmos w={wc} l=1u ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
-XJ11 NJ11 VBN VSS VSS sg13_hv_nmos w={wj} l=10u ad={wj*0.34u} as={wj*0.34u} pd={2*wj+0.68u} ps={2*wj+0.68u}
+* output copy of M5, two units
+XM11A N11 G5 VDDA VDDA sg13_hv_pmos w={wc} l={lc} ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XM11B N11 G5 VDDA VDDA sg13_hv_pmos w={wc} l={lc} ad={wc*0.34u} as={wc*0.34u} pd={2*wc+0.68u} ps={2*wc+0.68u}
+XM12 OUT VBPC N11 VDDA sg13_hv_pmos w={wk} l=1u ad={wk*0.34u} as={wk*0.34u} pd={2*wk+0.68u} ps={2*wk+0.68u}
+XJ11A NJ11 VBN VSS VSS sg13_hv_nmos w={wu} l={lu} ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
+XJ11B NJ11 VBN VSS VSS sg13_hv_nmos w={wu} l={lu} ad={wu*0.34u} as={wu*0.34u} pd={2*wu+0.68u} ps={2*wu+0.68u}
 XK11 OUT VBNC NJ11 VSS sg13_hv_nmos w={wj} l=1u ad={wj*0.34u} as={wj*0.34u} pd={2*wj+0.68u} ps={2*wj+0.68u}
 
 * phase 2 dump for the copier drain, a replica of the diode node

@@ -2,19 +2,19 @@
 * IIN sits on a cascoded PMOS diode of two 1.7 uA units; one more unit repeats half the input at OUT.
 .subckt lq_inbuf VDDA VSS IIN OUT VBN VBNC VBPC
 
-* input diode, 2 x 1.7 uA, Vov 0.28 V; 1/gm about 40 kohm at IIN
-XMA NI IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
-XMB NI IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
-XCI IIN VBPC NI VDDA sg13_hv_pmos w=18u l=1u ad=6.12p as=6.12p pd=36.7u ps=36.7u
+* input diode, 2 x 1.7 uA, Vov 0.28 V; 1/gm about 40 kohm at IIN; units sized for the offset budget
+XMA NI IIN VDDA VDDA sg13_hv_pmos w=40.8u l=18u ad=13.87p as=13.87p pd=82.28u ps=82.28u
+XMB NI IIN VDDA VDDA sg13_hv_pmos w=40.8u l=18u ad=13.87p as=13.87p pd=82.28u ps=82.28u
+XCI IIN VBPC NI VDDA sg13_hv_pmos w=27.2u l=1u ad=9.248p as=9.248p pd=55.08u ps=55.08u
 * sinks from one J unit so the 2:1 ratio holds; NMOS current does not scale with W here
-XJIA NJI VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
-XJIB NJI VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+XJIA NJI VBN VSS VSS sg13_hv_nmos w=10.2u l=60u ad=3.468p as=3.468p pd=21.08u ps=21.08u
+XJIB NJI VBN VSS VSS sg13_hv_nmos w=10.2u l=60u ad=3.468p as=3.468p pd=21.08u ps=21.08u
 XKI IIN VBNC NJI VSS sg13_hv_nmos w=3.4u l=1u ad=1.16p as=1.16p pd=7.48u ps=7.48u
 
 * output, one unit: k = 0.5
-XMO NO IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
-XCO OUT VBPC NO VDDA sg13_hv_pmos w=9u l=1u ad=3.06p as=3.06p pd=19.7u ps=19.7u
-XJO NJO VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
+XMO NO IIN VDDA VDDA sg13_hv_pmos w=40.8u l=18u ad=13.87p as=13.87p pd=82.28u ps=82.28u
+XCO OUT VBPC NO VDDA sg13_hv_pmos w=13.6u l=1u ad=4.624p as=4.624p pd=27.88u ps=27.88u
+XJO NJO VBN VSS VSS sg13_hv_nmos w=10.2u l=60u ad=3.468p as=3.468p pd=21.08u ps=21.08u
 XKO OUT VBNC NJO VSS sg13_hv_nmos w=1.7u l=1u ad=0.58p as=0.58p pd=4.08u ps=4.08u
 
 * estimated wire loads

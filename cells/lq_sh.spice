@@ -15,41 +15,41 @@ XK1 A VBNC NJ1 VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XT3 IN P2DB A VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XT4 IN P2D DUMP VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* copier M5, four 0.25 uA units, phase 1 diode
-XM5A N5 G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM5B N5 G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM5C N5 G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM5D N5 G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* copier M5, four 0.25 uA units, phase 1 diode; every unit on G5 is sized for the offset budget
+XM5A N5 G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XM5B N5 G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XM5C N5 G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XM5D N5 G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
 XM6 D5 VBPC N5 VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.7u ps=16.7u
 XS5 G5 P1B D5 VDDA sg13_hv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS5D G5 P1 G5 VDDA sg13_hv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XJ5 NJ5 VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XJ5 NJ5 VBN VSS VSS sg13_hv_nmos w=7u l=70u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XK5 D5 VBNC NJ5 VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XT1 D5 P1DB A VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XT2 D5 P1D DUMP VDDA sg13_hv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * x to y, 4 units, 1 uA
-XMYA NY G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMYB NY G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMYC NY G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMYD NY G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMYA NY G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XMYB NY G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XMYC NY G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XMYD NY G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
 XCY OUTY VBPC NY VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XJY NJY VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XJY NJY VBN VSS VSS sg13_hv_nmos w=7u l=70u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XKY OUTY VBNC NJY VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * x to s1, 4 units, 1 uA
-XMSA NS G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSB NS G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSC NS G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSD NS G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSA NS G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XMSB NS G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XMSC NS G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
+XMSD NS G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
 XCS OUTS1 VBPC NS VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XJS NJS VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XJS NJS VBN VSS VSS sg13_hv_nmos w=7u l=70u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XKS OUTS1 VBNC NJS VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * x to s2, 1 unit, 0.25 uA
-XMT NT G5 VDDA VDDA sg13_hv_pmos w=2u l=6u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMT NT G5 VDDA VDDA sg13_hv_pmos w=6.67u l=20u ad=2.268p as=2.268p pd=14.02u ps=14.02u
 XCT OUTS2 VBPC NT VDDA sg13_hv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XJT NJT VBN VSS VSS sg13_hv_nmos w=1u l=40u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XJT NJT VBN VSS VSS sg13_hv_nmos w=1.75u l=70u ad=0.595p as=0.595p pd=4.18u ps=4.18u
 XKT OUTS2 VBNC NJT VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * dump: input in phase 1, copier drain in phase 2

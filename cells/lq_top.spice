@@ -12,7 +12,7 @@ XLT1 VDDD VDDC VSS TRIM1 T1 lq_lvlup
 XLT0 VDDD VDDC VSS TRIM0 T0 lq_lvlup
 
 XCK VDDC VSS CLKH ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_clkgen
-XBI VDDA VSS VDDC IBIAS ENH VBN VBNC VBPC lq_bias
-XF VDDA VSS IIN IOUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
+XBI VDDA VSS VDDC IBIAS ENH VBN VBNC VBPC VBPM lq_bias
+XF VDDA VSS IIN IOUT VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
 XDAC VDDA VSS VDDC ENH VBN VBNC VBPC T4 T3 T2 T1 T0 IOUT lq_trimdac
 .ends lq_top

@@ -148,7 +148,7 @@ def thd_figures(folder):
     return lines
 
 
-BIAS_LINES = ["v(xtop.vbn)", "v(xtop.vbnc)", "v(xtop.vbpc)"]
+BIAS_LINES = ["v(xtop.vbn)", "v(xtop.vbnc)", "v(xtop.vbpc)", "v(xtop.vbpm)"]
 
 
 def startup_figures(folder):
