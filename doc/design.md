@@ -21,9 +21,22 @@ The y readers run at m = 0.5 too, which sets the unit current of each section's 
 (0.25 µA in sec1, 1/3 µA in sec2, four units a reader). Both buffers run at m = 0.3.
 
 Every PMOS that carries signal sits at V_ov ≈ 0.28 V (W/L ≈ I/0.75 µA at tt) under a cascode
-at about 0.1 V. NMOS sinks are J units of W = 1 µm, L = 10 µm at 1 µA (V_ov ≈ 0.5 V for
-matching), or longer units for smaller currents. A ratio of sinks is always a count of identical
-units, because the hv NMOS current does not scale with width at these sizes.
+at about 0.1 V. NMOS sinks run at W/L = 0.1 per µA (V_ov ≈ 0.5 V for matching). A ratio of sinks
+is always a count of identical units, because the hv NMOS current does not scale with width at
+small widths.
+
+The devices that carry DC to IOUT are sized for the offset budget, each from its own current and
+its gain to IOUT, so their area grows with both. These are the buffers, the S/H copier with its
+x to y output, each section's y reader with its y to next units and each section's D1 output
+pair. The device table and the mismatch figures behind it are in the offset budget page; its
+root sum of squares is 21 nA at IOUT against 25 nA. The D1 output pair of a section is built
+from two units a device (copier M5, output copy M11 and their J sinks), and `lq_diff` takes the
+unit lengths as parameters (copier_l, sink_l), so one cell serves D1 and D2. sec1's D1 copier
+gate is then about 11 pF, which puts its node at about 0.4 µs. Every unit on a section's y gate
+is sized with the reader, because the coefficient ratios need identical units. Those units add
+about 19 pF to the reader's 5.4 pF MIM, which slows the reader more than the copier and keeps
+the loops' phase margin (58° at tt, filterstab). The inverting mirror's units stay at
+L = 3 µm, since they carry no DC to the output.
 
 ## Differentiator
 
@@ -52,9 +65,27 @@ section take one. sec2 therefore receives −y1, and the output buffer receives 
 once more. With the inverting input buffer the DC gain from IIN to IOUT is +1.
 
 In phase 1 y feeds back on itself through two loops that share the y reader. The reader's
-gate carries a MIM capacitor (5.4 pF in each section; sec2 needed as much as sec1 for 45° at −1 µA) that makes it the dominant pole
-of both. The differentiators' copier nodes, at about 70 ns, and the inverting mirror, at about
-20 ns, stay well below it.
+gate carries a MIM capacitor (5.4 pF in each section) and the gates of every unit on y, about
+24 pF in all, which makes it the dominant pole of both loops. The D1 copier nodes, at about
+0.4 µs since the offset sizing, the D2 copier nodes at about 70 ns and the inverting mirror at
+about 20 ns stay below it.
+
+## Headroom
+
+With phase 1 frozen at DC inputs of +1 µA and −1 µA, every signal-path device of lq_filter
+other than the switches stays in saturation with at least 0.1 V of V_DS − V_DSAT at the two
+corners where headroom is tightest. These are schematic figures from scratch operating points
+of lq_filter alone, with the memories' gates held at the values of a 15-cycle transient and
+ideal bias lines set to what lq_bias gives at each corner. Phase 2 was not checked this way.
+
+| Corner | Least margin | Device | Input |
+|---|---|---|---|
+| slow_cold | 0.104 V | sec1's y to s2 units (coefficient mirror) | +1 µA |
+| fast_hot | 0.112 V | sec1's inverting-mirror cascode | +1 µA |
+
+At slow_cold the main devices are the tightest and the cascodes keep more than 0.4 V, while at
+fast_hot the two are within a few millivolts of each other, so the lines cannot move much
+either way. The next headroom gain has to come from lower V_ov in the coefficient units.
 
 ## Clock phases
 
@@ -70,12 +101,23 @@ alone, within about 20 cycles.
 
 ## Bias lines
 
-lq_bias drives VBN from a 4 µA PMOS mirror into a cascoded replica of four J units, and VBNC and
-VBPC with 2 µA each. With EN low it parks VBN at VSS and both cascode lines at VDDC. Every PMOS
-mirror whose gate floats towards VDDA when the reference stops (the VBN mirror in lq_bias, the
-trim DAC's 50 nA unit) reaches its low node through a PMOS cascode on VBPC, so in the parked
-state no gate sees more than VDDC (doc/notes/parked-gate-stress.md). The reference diode PG is
-then held at VDDA by a few-nA leak, and the nodes between two off devices are switched to VDDC,
-so no node of lq_bias is left without a path while parked. VBNC and VBPC carry 8.4 pF
-of MIM decoupling each, which holds the switch edges' kicks on them under 1 %
-(doc/notes/bias-line-kick.md).
+lq_bias drives VBN from a 4 µA PMOS mirror into a cascoded replica of four J units, and VBNC,
+VBPC and VBPM with 2 µA each. Each PMOS cascode line comes from a replica of the stack it
+biases, at that stack's own current densities. VBPC serves the memories, copiers and buffers
+(main devices at 0.75 µA a square, cascodes at 0.125 µA a square) and VBPM the coefficient
+mirrors (cascodes at 0.25 µA a square). In each replica a diode at the cascodes' density sits
+under a long device at about a fifth of the main devices' density, whose gate is on the line
+too. That device works in triode, and its V_SD is where the main devices' drains will sit,
+about 0.37 V at tt. The lines therefore follow the threshold and the mobility of the devices
+they bias, over the corners, instead of the threshold alone. The reference's cascode, which
+holds the enable switch's drain at a safe voltage while parked, has its gate on VBPM. So no
+line is referred to VDDC, a rail that can only source, while the macro runs.
+
+With EN low lq_bias parks VBN at VSS and the three cascode lines at VDDC. Every PMOS mirror
+whose gate floats towards VDDA when the reference stops (the VBN mirror in lq_bias, the trim
+DAC's 50 nA unit) reaches its low node through a PMOS cascode on VBPC, so in the parked state no
+gate sees more than VDDC (doc/notes/parked-gate-stress.md). The reference diode PG is then held
+at VDDA by a few-nA leak, and the nodes between two off devices are switched to VDDC, so no node
+of lq_bias is left without a path while parked. VBNC and VBPC carry 8.4 pF of MIM decoupling
+each, which holds the switch edges' kicks on them under 1 % (doc/notes/bias-line-kick.md). VBPM
+gets 3 pF, because the mirrors do not switch.
