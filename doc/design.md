@@ -121,3 +121,8 @@ at VDDA by a few-nA leak, and the nodes between two off devices are switched to 
 of lq_bias is left without a path while parked. VBNC and VBPC carry 8.4 pF of MIM decoupling
 each, which holds the switch edges' kicks on them under 1 % (doc/notes/bias-line-kick.md). VBPM
 gets 3 pF, because the mirrors do not switch.
+
+The offset sizing put about 23,000 µm² of J gate on VBN, roughly 70 pF by estimate, and the
+4 µA that drives the line now sets the start-up time. In the biasstart testbench at tt the lines
+settle within 1 % 29.1 µs after the supply ramp and 25.6 µs after EN (VBN in both cases), against
+20.4 µs and 8.4 µs with the first cut's sinks.

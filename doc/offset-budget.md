@@ -77,8 +77,9 @@ It is a design aid and feeds no row.
 | sized by this table | -38.0, -11.9, -0.3, -4.6, -8.9, -7.3, -40.2, -14.5 nA (mean -15.7 nA, sigma 15.1 nA) |
 
 The sized cells give a sigma of 15.1 nA over the eight samples, against 21 nA from the table.
-With eight samples the estimate of sigma is uncertain by about 40 %, so the two agree. Every sample still moves
-by 5 to 11 nA between cycles 31 and 40, in the same direction, because the filter has not quite
-settled from its operating point after 40 cycles. That part is common to all samples and sits in
-the mean of -15.7 nA, which the systematic budget of 20 nA has to hold. The first cut took
-507 CPU-s for its eight samples and the sized cells 524 CPU-s, about 1.6 s a clock period.
+With eight samples the estimate of sigma is uncertain by about 40 %, so the two agree. Every
+sample still moves by 5 to 11 nA between cycles 31 and 40, in the same direction, because the
+filter has not quite settled from its operating point after 40 cycles. That part is common to
+all samples and sits in the mean of -15.7 nA, which the systematic budget of 20 nA has to hold.
+The first cut took 507 CPU-s for its eight samples and the sized cells 524 CPU-s, about 1.6 s a
+clock period.
