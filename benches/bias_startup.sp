@@ -29,7 +29,7 @@ BP2 P2 VSS V = V(VDDC) * V(U2)
 BP2B P2B VSS V = V(VDDC) * V(U2B)
 BP2D P2D VSS V = V(VDDC) * V(U2D)
 BP2DB P2DB VSS V = V(VDDC) * V(U2DB)
-XF VDDA VSS IIN IOUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
+XF VDDA VSS VDDC IIN IOUT VBN VBNC VBPC ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
 .ends bias_block
 
 VDDA VDDA 0 pwl(0 0 {tramp} {vdd})

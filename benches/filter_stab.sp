@@ -18,6 +18,9 @@ XKB VBN VBNC NB 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 VBNC VBNC 0 1.54
 VBPC VBPC 0 {vdd-1.4}
 
+* drive rail and EN as in filter_step
+VDDC VDDC 0 {vc}
+
 * phases as in filter_step. frozen = 1 starts the phase-1 lines at their phase-1 levels, so the
 * operating point at t = 0 is phase 1 with phase 2 off.
 VP1 P1 0 pulse({vc*frozen} {vc} 0.1u 10n 10n {T/2-0.2u} {T})
@@ -37,7 +40,7 @@ RADC IOUT VMID 400k
 CADC IOUT 0 2p
 
 * loop k broken between A(k), the y node its signal returns to, and B(k), the reader's input
-XF VDDA 0 IIN IOUT A1 B1 A2 B2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
+XF VDDA 0 VDDC IIN IOUT A1 B1 A2 B2 VBN VBNC VBPC VDDC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
 
 VPL1 B1 A1 dc 0 ac 0
 IPL1 0 A1 dc 0 ac 0

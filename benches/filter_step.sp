@@ -18,6 +18,9 @@ XKB VBN VBNC NB 0 sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 VBNC VBNC 0 1.54
 VBPC VBPC 0 {vdd-1.4}
 
+* drive rail at the phases' high level, and EN high on it as in the running macro
+VDDC VDDC 0 {vc}
+
 * phases: 100 ns apart, 10 ns edges; every PMOS switch is on while its line is low
 VP1 P1 0 pulse(0 {vc} 0.1u 10n 10n {T/2-0.2u} {T})
 VP1B P1B 0 pulse({vc} 0 0.1u 10n 10n {T/2-0.2u} {T})
@@ -38,7 +41,7 @@ RSENSOR_ESR NSENSOR VMID 1k
 RADC IOUT VMID 400k
 CADC IOUT 0 2p
 
-XF VDDA 0 IIN IOUT VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
+XF VDDA 0 VDDC IIN IOUT VBN VBNC VBPC VDDC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_filter
 .save v(iout) v(vmid) v(clk)
 
 .control

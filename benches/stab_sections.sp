@@ -15,8 +15,8 @@ XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.4
 XC VDDA VSS YR S1 S2 OUT VBN VBNC VBPC lq_coef2
 .ends stab_biquad2
 
-.subckt stab_filter VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB
-XIB VDDA VSS IIN X VBN VBNC VBPC lq_inbuf
+.subckt stab_filter VDDA VSS VDDC IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC EN P1 P1B P1D P1DB P2 P2B P2D P2DB
+XIB VDDA VSS VDDC IIN X VBN VBNC VBPC EN lq_inbuf
 XSH VDDA VSS X Y1 S11 S21 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB lq_sh
 XB1 VDDA VSS Y1 YR1 S11 S21 Y2 S12 S22 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B stab_biquad1
 XB2 VDDA VSS Y2 YR2 S12 S22 O VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B stab_biquad2
@@ -30,15 +30,11 @@ XRAIL VDDA VSS VDDC lq_drvrail
 XLCLK VDDD VDDC VSS CLK CLKH lq_lvlup
 XLEN VDDD VDDC VSS EN ENH lq_lvlup
 XLT4 VDDD VDDC VSS TRIM4 T4 lq_lvlup
-XLT3 VDDD VDDC VSS TRIM3 T3 lq_lvlup
-XLT2 VDDD VDDC VSS TRIM2 T2 lq_lvlup
-XLT1 VDDD VDDC VSS TRIM1 T1 lq_lvlup
-XLT0 VDDD VDDC VSS TRIM0 T0 lq_lvlup
 
 XCK VDDC VSS CLKH ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_clkgen
 XBI VDDA VSS VDDC IBIAS ENH VBN VBNR VBNC VBPC stab_bias
-XF VDDA VSS IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
-XDAC VDDA VSS VDDC ENH VBN VBNC VBPC T4 T3 T2 T1 T0 IOUT lq_trimdac
+XF VDDA VSS VDDC IIN IOUT Y1 YR1 Y2 YR2 VBN VBNC VBPC ENH P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
+XDAC VDDA VSS VDDC ENH VBN VBNC VBPC T4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT lq_trimdac
 .ends stab_top
 
 .subckt stab_bias VDDA VSS VDDC IBIAS EN VBN VBNR VBNC VBPC

@@ -6,8 +6,10 @@
 * drop of |V_T| + a little: 0.6 V at tt, 0.5 V fast and hot
 XMD VDDC VDDC VDDA VDDA sg13_hv_pmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.7u ps=40.7u
 
-* bleed, about 0.4 uA, keeps the diode biased when the logic is idle
-XMB VDDC VDDC VSS VSS sg13_hv_nmos w=0.5u l=200u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* bleed, 1.7 uA at slow_cold, 2.4 uA at tt and 3.1 uA at fast_hot, keeps the diode biased when the
+* logic is idle. With EN low the input pin is held at VDDC, and the bleed must take up the
+* sensor's 1 uA into the pin, or that current lifts VDDC above the gate rating.
+XMB VDDC VDDC VSS VSS sg13_hv_nmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * decoupling for the clock generator's edges, about 15 pF
 XC1 VDDC VSS cap_cmim w=100u l=100u

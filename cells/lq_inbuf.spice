@@ -1,6 +1,6 @@
 * lq_inbuf: input current buffer, class A at m = 0.3, gain k = 0.5 (inverting)
 * IIN sits on a cascoded PMOS diode of two 1.7 uA units; one more unit repeats half the input at OUT.
-.subckt lq_inbuf VDDA VSS IIN OUT VBN VBNC VBPC
+.subckt lq_inbuf VDDA VSS VDDC IIN OUT VBN VBNC VBPC EN
 
 * input diode, 2 x 1.7 uA, Vov 0.28 V; 1/gm about 40 kohm at IIN
 XMA NI IIN VDDA VDDA sg13_hv_pmos w=9u l=4u ad=3.06p as=3.06p pd=18.7u ps=18.7u
@@ -17,6 +17,10 @@ XCO OUT VBPC NO VDDA sg13_hv_pmos w=9u l=1u ad=3.06p as=3.06p pd=19.7u ps=19.7u
 XJO NJO VBN VSS VSS sg13_hv_nmos w=1.7u l=10u ad=0.58p as=0.58p pd=4.08u ps=4.08u
 XKO OUT VBNC NJO VSS sg13_hv_nmos w=1.7u l=1u ad=0.58p as=0.58p pd=4.08u ps=4.08u
 
+* parked: EN low holds IIN at VDDC for either sign of the sensor's current, so the input gates
+* see at most VDDA - VDDC; the drive rail's bleed takes up a current into the pin
+XPK IIN EN VDDC VDDA sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * estimated wire loads
 XW1 IIN VSS cparasitic c=20f
 XW2 OUT VSS cparasitic c=10f
@@ -24,4 +28,5 @@ XW3 NI VSS cparasitic c=5f
 XW4 NO VSS cparasitic c=5f
 XW5 NJI VSS cparasitic c=5f
 XW6 NJO VSS cparasitic c=5f
+XW7 EN VSS cparasitic c=5f
 .ends lq_inbuf
