@@ -1,6 +1,6 @@
 # Loop stability bench (stab)
 
-`benches/stab.sp` measures the loop gain of every small-signal feedback loop of the macro with
+The bench `stab` measures the loop gain of every small-signal feedback loop of the macro with
 phase 1 frozen, and prints its phase margin for the `loop_pm` row (45° minimum). In phase 1 every
 differentiator is transparent, so each section's y feeds back on itself without a delay
 (Architecture and budgets, section 1). Both of a section's loops, b1 through the inverting mirror
@@ -15,21 +15,23 @@ S/H, net `G1`) has a defined voltage, because these gates float while they hold.
 voltages from the circuit itself and then pin them:
 
 1. A transient of 16 clock cycles at 50 kHz with the sensor at the DC input (+1 µA, then −1 µA) and
-   the real clock generator. The supplies ramp from zero as in the fixture, and the sensor current
-   ramps with them so that it does not drive the input pin while the supply is down. Each `G1` is
-   read 0.45 T after the last rising CLK edge, late in phase 1, when it holds the value sampled at
-   the end of the preceding phase 2, charge injection included.
-2. The deck is reset with CLK held high (P1 and P1D active, P2 inactive through the clock
-   generator), all pins at their running levels, and each `G1` tied to its held voltage through a
-   resistor of 1 MΩ at DC and 1e12 Ω in the AC sweep (ngspice's `ac=` resistance). During the
-   transient the same resistor is 1e20 Ω, so it does not load the gate.
-3. The clock generator with its drive rail and shifters defeats ngspice's Newton search for an
-   operating point (gmin and source stepping both fail on it). The frozen operating point is
-   therefore the end of a 150 µs transient that starts with every node at zero and every source
-   at its value (`optran`), long enough for the clock generator's init phase to end. It is not
-   refined by a Newton step, so any node that has not settled by then would be off. Note that
-   ngspice evaluates the sources at t = 0 there and that its ramp option changed nothing in our
-   tests, so this is a hard power-on.
+   the real clock generator. The supplies are on from t = 0 and the run starts parked (EN low),
+   with the sensor ramped from zero. It ends 0.45 T after the last rising CLK edge, late in
+   phase 1, where each `G1` holds the value sampled at the end of the preceding phase 2, charge
+   injection included. `wrnodev` writes every node voltage of that last point.
+2. The deck is loaded again with those voltages as nodesets. `alter` gives EN and CLK their high
+   levels and the sensor its DC input as DC values, and ties each `G1` to its held voltage through
+   a resistor of 1 MΩ at DC and 1e12 Ω in the AC sweep (ngspice's `ac=` resistance). During the
+   transient the same resistor is 1e20 Ω, so it does not load the gate. A resistor of 1 kΩ keeps
+   the clock generator's init node lifted, because a held clock never ends the init phase.
+3. Each `ac` finds its operating point by Newton's method from the nodesets, that is from the
+   transient's last point with the gates pinned. ngspice starts an operating point from zero
+   otherwise, also right after a transient, and from zero neither gmin stepping, source stepping
+   nor its transient fallback found the frozen point at slow_cold and fast_hot once the input pin
+   had its parked switch.
+
+The command bench `lq.stab_bench` runs these steps on `benches/stab.sp`, which holds the circuit
+only, and prints the figures below.
 
 Sixteen cycles leave the step response within a few percent of its final value. That moves the
 frozen branch currents by a few percent and the phase margin by about a degree.
@@ -81,10 +83,10 @@ For each loop and input the bench prints a label line, `loop <name> at <input> A
 | `ugf_hz` | first frequency where \|T\| falls through 1 |
 | `pm_deg` | 180° plus the phase of T at `ugf_hz`, judged against 45° |
 
-The transient also prints the held gate voltages `held_sh`, `held_11`, `held_12`, `held_21` and
-`held_22` (S/H, sec1 D1 and D2, sec2 D1 and D2), which no row judges. A measurement that fails
-leaves its figure unprinted and ngspice reports an error, which voids the run. A transient that
-stops short of its end makes the deck print an error and quit with a nonzero status at once.
+The bench also prints the held gate voltages for each input (`vh0` for the S/H, `vh11`, `vh12`
+for sec1 D1 and D2, `vh21`, `vh22` for sec2), which no row judges. A measurement that fails, an
+ngspice error or a transient that stops short of its end makes the bench exit with a nonzero
+status. ngspice's output goes to `stab_ngspice.log` in the run folder.
 
 ## Loops not broken here
 

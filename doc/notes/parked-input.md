@@ -1,33 +1,58 @@
 # The parked input
 
-With EN low the bias lines park, so the input buffer's cascode and its J sink are off and IIN
-has no path. A sensor that keeps driving the pin then pushes IIN onto a junction: the devices
-bench at fast_hot, with a 1 µA, 1 kHz tone and EN low, finds IIN 0.563 V below VSS (0.807 V at
-slow_cold). This is the parked part of the project's rail_excursion row, which stays open.
+With EN low the bias lines park, so the input buffer's cascode and its J sink are off. A PMOS
+switch in `lq_inbuf` (XPK, 1 µm × 0.5 µm, gate on the shifted EN) then holds IIN at VDDC for
+either sign of the sensor's current. Current out of the pin comes from the drive rail's diode,
+and current into the pin goes into the rail's bleed, which sinks 1.7 µA at slow_cold, 2.4 µA at
+tt and 3.1 µA at fast_hot, more than the sensor's 1 µA peak. Running, the switch's gate and
+source are both at VDDC and IIN sits below it, so the switch is off.
 
-## What was tried
+## What was wrong
 
-A PMOS switch from IIN to VDDC, gated by the shifted EN (about 20 kΩ on), held IIN at VDDC while
-EN was low. Current out of the pin came from the drive rail, and current into the pin went into
-VDDC, which can only source. In a parked run at fast_hot the sensor's positive half-wave lifted
-VDDC from 3.19 V to 3.39 V within 280 µs, and the init Schmitt trigger's output, kicked on each
-CLK edge, reached 3.50 V against the 3.3 V gate rating. Two reference units switched onto VDDC
-while EN was low (2 µA, from IBIAS) held the parked rail at 3.04 to 3.14 V, and the devices
-bench at fast_hot then read 3.28 V for the largest gate voltage and 0.109 V for the rail
-excursion, both within their rows.
+Without a hold IIN had no path while parked, and a sensor that kept driving the pin pushed it
+onto a junction: the devices bench at fast_hot, with a 1 µA, 1 kHz tone and EN low, found IIN
+0.563 V below VSS (0.807 V at slow_cold).
 
-The switch was taken out again, because with it the stab bench's frozen operating point (EN and
-CLK held high, the AC sweeps' starting point) was no longer found at fast_hot or slow_cold:
-gmin stepping, source stepping and ngspice's transient fallback all failed, and the same deck
-without the switch finds the point through the transient fallback. The switch is off in that
-state, so it is the solver's path to the point that it spoils, and a narrower switch (0.5 µm /
-4 µm) failed the same way.
+A first switch to VDDC, with the rail's bleed at about 0.4 µA, let the sensor's positive
+half-wave lift VDDC from 3.19 V to 3.39 V within 280 µs in a parked run at fast_hot, and the init
+Schmitt trigger's output, kicked on each CLK edge, reached 3.50 V against the 3.3 V gate rating.
+The bleed is now a 0.5 µm × 40 µm NMOS diode in place of 0.5 µm × 200 µm. It lowers the running
+VDDC by 57 mV at slow_cold (2.324 to 2.267 V) and 88 mV at fast_hot (3.186 to 3.098 V), in
+operating points of the drive rail alone.
 
-## What is left
+## Checks
 
-The parked input needs a hold that sinks and sources about 1 µA without loading VDDC and without
-a device that conducts along the operating-point solver's source ramp. Two diodes in opposite
-directions do not serve, because a PMOS diode from VDDC and an NMOS diode to VSS both conduct
-between their thresholds. Source followers with their gates at two parked bias levels would, and
-they need a bias while EN is low. The stab bench could instead start its AC sweeps from the
-frozen transient's final node voltages. Neither is built yet.
+Parked runs of the whole macro (the fixture with EN low and the clock running, scratch decks run
+by hand with the sign-off header of each corner), judged from 40 µs to the end. The tone is
+±1 µA at 1 kHz from 20 µs to 1.04 ms, a whole tone period, and the DC runs last 420 µs.
+Schematic figures:
+
+| Corner, sensor | IIN (V) | VDDC (V) | largest \|V_GS\| of an input gate (V) | switch \|V_GS\|, \|V_GD\| (V) |
+|---|---|---|---|---|
+| fast_hot, ±1 µA tone | 3.042 to 3.129 | 3.019 to 3.123 | 0.558 | 3.123, 3.130 |
+| fast_hot, +1 µA | 3.089 to 3.129 | 3.055 to 3.123 | 0.511 | 3.123, 3.130 |
+| fast_hot, −1 µA | 3.042 to 3.079 | 3.019 to 3.084 | 0.558 | 3.084, 3.079 |
+| slow_cold, ±1 µA tone | 2.218 to 2.308 | 2.214 to 2.299 | 0.782 | 2.299, 2.308 |
+| slow_cold, +1 µA | 2.281 to 2.308 | 2.259 to 2.299 | 0.719 | 2.299, 2.308 |
+| slow_cold, −1 µA | 2.218 to 2.240 | 2.214 to 2.249 | 0.782 | 2.249, 2.241 |
+
+The input gates are those on IIN (the input diode and the output unit, from VDDA) and the
+cascodes on VBPC and VBNC, which park at VDDC. IIN stays at least 0.47 V below VDDA and far
+above VSS, and VDDC stays below 3.13 V at fast_hot, where the earlier bleed let it reach 3.39 V. The J sinks' gates are at VSS while parked, with up to 2.54 V across gate and drain
+at fast_hot. These runs cost 8.2 to 10.7 s of CPU per clock period at fast_hot and are not part
+of the sign-off run; the devices bench's parked record has not been rerun with the switch.
+
+## Frozen point of the stab bench
+
+With the switch in place the stab bench's frozen operating point (EN and CLK held high, the AC
+sweeps' starting point) is not found at fast_hot or slow_cold: gmin stepping, source stepping
+and ngspice's transient fallback all fail, the last at the clock generator's init node. The
+switch is off in that state, so it is the solver's path to the point that it spoils. An `ac`
+right after the transient, without a reset, does not help either, because ngspice starts every
+operating point from zero (a latch of kit MOS, set by a transient, came back metastable from
+the next operating point).
+
+The bench now writes the node voltages at the end of its transient, late in phase 1, and loads
+the deck again with them as nodesets. In a scratch run at fast_hot (+1 µA) Newton's method then
+found the frozen point in 14 iterations, with no stepping. The stab bench became a command bench
+(`lq.stab_bench`) for this, since a deck cannot load itself again.
