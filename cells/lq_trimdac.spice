@@ -6,8 +6,8 @@
 .subckt lq_trimdac VDDA VSS VDDC EN VBN VBNC VBPC T4 T3 T2 T1 T0 OUT
 
 * about 0.25 uA from two 20.6 um devices in series on VBN into five 50 nA PMOS units
-* Against a J unit, a single 40 um device gains 2.6 % from -40 to 85 C and a stack of four 10 um
-* units loses 2.3 %; this stack holds its ratio within 0.1 % (tt, 3.0 to 3.6 V).
+* Against a J unit, a single 40 um device gains 2.6 % from -40 to 85 C and four 10 um units in
+* series lose 2.3 %. This stack holds its ratio within 0.1 % (tt, 3.0 to 3.6 V).
 XR0 NR0 VBN VSS VSS sg13_hv_nmos w=1u l=20.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XR1 NR VBN NR0 VSS sg13_hv_nmos w=1u l=20.6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRK PR VBNC NR VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
