@@ -29,7 +29,7 @@ tolerate in the whole-macro transients.
 
 The first fix switched a keeper unit into PS whenever the mirror had nothing to source, and
 steered the mirror's copy to VDDC then. That took a row of static gates on the shifted trim bits
-(zero detect, SINK, IDLE) and a shifter on every bit: 94 MOS in the DAC and 50 in its five
+(zero detect, SINK, IDLE) and a shifter on every bit: 84 MOS in the DAC and 50 in its five
 shifters, all evaluated at every Newton iteration while never switching.
 
 ## Fix
@@ -38,7 +38,7 @@ A keeper unit now runs into PS all the time, and one more unit on NU sinks the m
 it at OUT. The mirror never loses its current, PS sits at its code-1 voltage at code 0 and while
 sinking, and the two 10 nA currents cancel at OUT to within the match of the two units and the
 mirror. The zero detect, the steering switches and the shifters of the magnitude bits are gone.
-The DAC has 45 MOS and the sign shifter 10, so 55 in place of 144.
+The DAC has 45 MOS and the sign shifter 10, so 55 in place of 134.
 
 With EN low the reference stops, so the keeper stops with it. The switch XPH holds PS, and SUM
 with it, at VDDC, and a PMOS on each unit's drain holds D at VDDC, since the unit and its switch
