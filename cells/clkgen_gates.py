@@ -55,7 +55,7 @@ class Cell:
         return self.inv(name, out, a, (n, None), p, low="ENB") + [
             self.mos(name + "F", out, "EN", "VDDC", "p", 0.5)]
 
-    def latch(self, name, state, out, kind, source):
+    def latch(self, name, state, out, kind, source, drive=1):
         """One stage of the init chain: set while EN is low, cleared once from the stage before."""
         self.node(state, out)
         if kind == "high":
@@ -64,7 +64,7 @@ class Cell:
         else:
             force = [self.mos(name + "S", state, "ENB", "VSS", "n", 1),
                      self.mos(name + "C", state, "CLK", source, "p", 1)]
-        return (force + self.inv(name + "F", out, state, (1, None), (2, None))
+        return (force + self.inv(name + "F", out, state, (drive, None), (2 * drive, None))
                 + self.inv(name + "K", state, out, KEEP, KEEP))
 
 
@@ -86,8 +86,11 @@ def clkgen():
     cell.lines += (cell.latch("L1", "Q1", "Q1B", "high", "ENB")
                    + cell.latch("L2", "R2", "R2B", "low", "Q1B")
                    + cell.latch("L3", "Q3", "Q3B", "high", "R2B")
-                   + cell.latch("L4", "R4", "INIT", "low", "Q3B"))
-    cell.lines += cell.inv("I3", "INITB", "INIT", (1, None), (2, None))
+                   + cell.latch("L4", "R4", "INIT", "low", "Q3B", 2))
+    cell.lines += ["* INIT returns the pull-downs below, and R4, its inverse, gates the forcing devices. R4",
+                   "* moves first at the end of init and INITB last, so U lets pair 1 go a gate after CLKI",
+                   "* lets gate switch 1 open."]
+    cell.lines += cell.inv("I3", "INITB", "INIT")
 
     cell.node("X1", "X2")
     cell.lines += ["",
@@ -96,7 +99,7 @@ def clkgen():
                    "* edge after init.",
                    cell.mos("D1P", "X1", "CLK", "VDDC", "p", *DELAY_PMOS),
                    cell.mos("D1N", "X1", "CLK", "INIT", "n", *DELAY_NMOS),
-                   cell.mos("D1F", "X1", "INITB", "VDDC", "p", 0.5),
+                   cell.mos("D1F", "X1", "R4", "VDDC", "p", 0.5),
                    f"XD1C X1 VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"]
     cell.lines += cell.inv("D2", "A", "X1")
     cell.lines += [cell.mos("D3P", "X2", "A", "VDDC", "p", *DELAY_PMOS),
@@ -107,11 +110,9 @@ def clkgen():
                cell.inv("U", "U", "X2", (1, None), (1, None), low="INIT"),
                [cell.mos("UF", "U", "INITB", "VDDC", "p", 1)],
                cell.inv("V", "V", "X2", (1, None), (1, None)))
-    cell.block("clock with init: CLKI is CLK or high in init, CLKN is CLK or low in init",
+    cell.block("CLKI is CLK or high in init",
                cell.inv("C1", "CLKI", "CLKB", (1, None), (1, None), low="INIT"),
-               [cell.mos("C1F", "CLKI", "INITB", "VDDC", "p", 1)],
-               cell.inv("C2", "CLKN", "CLKB", (0.5, None), (1, None), high="INITB"),
-               [cell.mos("C2F", "CLKN", "INIT", "VSS", "n", 0.5)])
+               [cell.mos("C1F", "CLKI", "R4", "VDDC", "p", 1)])
 
     cell.block("steering pair 1: node leg closed from CLKD rising to CLKD falling and in init",
                cell.parked("S1", "P1DB", "U"), cell.parked("S2", "P1D", "P1DB"))
@@ -128,11 +129,12 @@ def clkgen():
                 cell.mos("G1H", "G1M", "CLKI", "VDDC", "p", 0.5)],
                cell.parked("G2", "P1", "P1B", 1, (1, None)))
     cell.block("gate switch 2 closed from CLKD falling to CLK rising and in init, its dummy the inverse",
-               [cell.mos("G3PA", "G2M", "CLKN", "VDDC", "p", 2),
+               [cell.mos("G3PA", "G2M", "CLK", "VDDC", "p", 2),
                 cell.mos("G3PB", "P2", "V", "G2M", "p", 2),
-                cell.mos("G3NA", "P2", "CLKN", "VSS", "n", 1),
+                cell.mos("G3NA", "P2", "CLK", "INIT", "n", 1),
                 cell.mos("G3NB", "P2", "V", "VSS", "n", 1),
-                cell.mos("G3H", "G2M", "CLKN", "VSS", "n", 0.5)],
+                cell.mos("G3H", "G2M", "CLK", "INIT", "n", 0.5),
+                cell.mos("G3F", "P2", "R4", "VDDC", "p", 0.5)],
                cell.parked("G4", "P2B", "P2", 2, (1, None)))
     cell.node("P2")
 
