@@ -19,7 +19,8 @@ DELAY_CAP_SIDE = 13
 
 # The first line of each steering pair rises slowly and the second line switches at a low
 # threshold, so on every change the closing leg is through before the opening leg lets go.
-SLOW_PMOS = (0.5, 3)
+FIRST_PMOS = (0.5, 3)
+SECOND_PMOS = (0.5, 3)
 
 # latch feedback, weak so that the set and clear devices overturn it
 KEEP = (0.5, 4)
@@ -50,12 +51,12 @@ class Cell:
         return [self.mos(name + "N", out, a, low, "n", *n),
                 self.mos(name + "P", out, a, high, "p", *p)]
 
-    def parked(self, name, out, a, n=2, p=SLOW_PMOS):
+    def parked(self, name, out, a, n=2, p=(1, None)):
         """Inverter that EN low forces high: its NMOS returns to ENB."""
         return self.inv(name, out, a, (n, None), p, low="ENB") + [
             self.mos(name + "F", out, "EN", "VDDC", "p", 0.5)]
 
-    def latch(self, name, state, out, kind, source, drive=1):
+    def latch(self, name, state, out, kind, source):
         """One stage of the init chain: set while EN is low, cleared once from the stage before."""
         self.node(state, out)
         if kind == "high":
@@ -64,7 +65,7 @@ class Cell:
         else:
             force = [self.mos(name + "S", state, "ENB", "VSS", "n", 1),
                      self.mos(name + "C", state, "CLK", source, "p", 1)]
-        return (force + self.inv(name + "F", out, state, (drive, None), (2 * drive, None))
+        return (force + self.inv(name + "F", out, state, (1, None), (2, None))
                 + self.inv(name + "K", state, out, KEEP, KEEP))
 
 
@@ -86,11 +87,8 @@ def clkgen():
     cell.lines += (cell.latch("L1", "Q1", "Q1B", "high", "ENB")
                    + cell.latch("L2", "R2", "R2B", "low", "Q1B")
                    + cell.latch("L3", "Q3", "Q3B", "high", "R2B")
-                   + cell.latch("L4", "R4", "INIT", "low", "Q3B", 2))
-    cell.lines += ["* INIT returns the pull-downs below, and R4, its inverse, gates the forcing devices. R4",
-                   "* moves first at the end of init and INITB last, so U lets pair 1 go a gate after CLKI",
-                   "* lets gate switch 1 open."]
-    cell.lines += cell.inv("I3", "INITB", "INIT")
+                   + cell.latch("L4", "R4", "INIT", "low", "Q3B"))
+    cell.lines += cell.inv("I3", "INITB", "INIT", (1, None), (2, None))
 
     cell.node("X1", "X2")
     cell.lines += ["",
@@ -99,7 +97,7 @@ def clkgen():
                    "* edge after init.",
                    cell.mos("D1P", "X1", "CLK", "VDDC", "p", *DELAY_PMOS),
                    cell.mos("D1N", "X1", "CLK", "INIT", "n", *DELAY_NMOS),
-                   cell.mos("D1F", "X1", "R4", "VDDC", "p", 0.5),
+                   cell.mos("D1F", "X1", "INITB", "VDDC", "p", 0.5),
                    f"XD1C X1 VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"]
     cell.lines += cell.inv("D2", "A", "X1")
     cell.lines += [cell.mos("D3P", "X2", "A", "VDDC", "p", *DELAY_PMOS),
@@ -110,14 +108,18 @@ def clkgen():
                cell.inv("U", "U", "X2", (1, None), (1, None), low="INIT"),
                [cell.mos("UF", "U", "INITB", "VDDC", "p", 1)],
                cell.inv("V", "V", "X2", (1, None), (1, None)))
-    cell.block("CLKI is CLK or high in init",
+    cell.block("clock with init: CLKI is CLK or high in init, CLKN is CLK or low in init",
                cell.inv("C1", "CLKI", "CLKB", (1, None), (1, None), low="INIT"),
-               [cell.mos("C1F", "CLKI", "R4", "VDDC", "p", 1)])
+               [cell.mos("C1F", "CLKI", "INITB", "VDDC", "p", 1)],
+               cell.inv("C2", "CLKN", "CLKB", (0.5, None), (1, None), high="INITB"),
+               [cell.mos("C2F", "CLKN", "INIT", "VSS", "n", 0.5)])
 
     cell.block("steering pair 1: node leg closed from CLKD rising to CLKD falling and in init",
-               cell.parked("S1", "P1DB", "U"), cell.parked("S2", "P1D", "P1DB"))
+               cell.parked("S1", "P1DB", "U", p=FIRST_PMOS),
+               cell.parked("S2", "P1D", "P1DB", p=SECOND_PMOS))
     cell.block("steering pair 2: node leg closed from CLKD falling to CLKD rising and in init",
-               cell.inv("S3", "P2D", "V", (2, None), SLOW_PMOS), cell.parked("S4", "P2DB", "P2D"))
+               cell.inv("S3", "P2D", "V", (2, None), FIRST_PMOS),
+               cell.parked("S4", "P2DB", "P2D", p=SECOND_PMOS))
 
     cell.node("G1M", "G2M")
     cell.block("gate switch 1 closed from CLKD rising to CLK falling and in init, its dummy the inverse",
@@ -127,15 +129,14 @@ def clkgen():
                 cell.mos("G1PB", "P1B", "CLKI", "VDDC", "p", 1),
                 cell.mos("G1F", "P1B", "EN", "VDDC", "p", 0.5),
                 cell.mos("G1H", "G1M", "CLKI", "VDDC", "p", 0.5)],
-               cell.parked("G2", "P1", "P1B", 1, (1, None)))
+               cell.parked("G2", "P1", "P1B", 1))
     cell.block("gate switch 2 closed from CLKD falling to CLK rising and in init, its dummy the inverse",
-               [cell.mos("G3PA", "G2M", "CLK", "VDDC", "p", 2),
+               [cell.mos("G3PA", "G2M", "CLKN", "VDDC", "p", 2),
                 cell.mos("G3PB", "P2", "V", "G2M", "p", 2),
-                cell.mos("G3NA", "P2", "CLK", "INIT", "n", 1),
+                cell.mos("G3NA", "P2", "CLKN", "VSS", "n", 1),
                 cell.mos("G3NB", "P2", "V", "VSS", "n", 1),
-                cell.mos("G3H", "G2M", "CLK", "INIT", "n", 0.5),
-                cell.mos("G3F", "P2", "R4", "VDDC", "p", 0.5)],
-               cell.parked("G4", "P2B", "P2", 2, (1, None)))
+                cell.mos("G3H", "G2M", "CLKN", "VSS", "n", 0.5)],
+               cell.parked("G4", "P2B", "P2"))
     cell.node("P2")
 
     inner = [name for name in cell.nodes if name not in outputs]
