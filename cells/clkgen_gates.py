@@ -13,9 +13,9 @@ HERE = Path(__file__).resolve().parent
 # delay stages: a long-channel inverter into a MIM square, then a fast gate. The MIM is large
 # against the long channel's gate-drain capacitance, so the input edge kicks the ramp by well
 # under 0.3 V.
-DELAY_NMOS = (0.5, 8)
-DELAY_PMOS = (1, 5)
-DELAY_CAP_SIDE = 13
+DELAY_NMOS = (0.3, 4.8)
+DELAY_PMOS = (0.3, 1.5)
+DELAY_CAP_SIDE = 15
 
 # The first line of each steering pair rises slowly and the second line switches at a low
 # threshold, so on every change the closing leg is through before the opening leg lets go.
@@ -24,6 +24,12 @@ SECOND_PMOS = (0.5, 3)
 
 # latch feedback, weak so that the set and clear devices overturn it
 KEEP = (0.5, 4)
+
+# Each clear device toggles with CLK for as long as the cell runs, and its gate-drain charge
+# kicked the held latch node 0.2 V beyond VDDC at fast_hot (3.37 V on a gate). A half-width
+# clear device and a MIM square on the node keep it inside.
+CLEAR_WIDTH = 0.5
+LATCH_CAP_SIDE = 4
 
 
 class Cell:
@@ -61,10 +67,11 @@ class Cell:
         self.node(state, out)
         if kind == "high":
             force = [self.mos(name + "S", state, "EN", "VDDC", "p", 1),
-                     self.mos(name + "C", state, "CLK", source, "n", 1)]
+                     self.mos(name + "C", state, "CLK", source, "n", CLEAR_WIDTH)]
         else:
             force = [self.mos(name + "S", state, "ENB", "VSS", "n", 1),
-                     self.mos(name + "C", state, "CLK", source, "p", 1)]
+                     self.mos(name + "C", state, "CLK", source, "p", CLEAR_WIDTH)]
+        force.append(f"X{name}M {state} VSS cap_cmim w={LATCH_CAP_SIDE}u l={LATCH_CAP_SIDE}u")
         return (force + self.inv(name + "F", out, state, (1, None), (2, None))
                 + self.inv(name + "K", state, out, KEEP, KEEP))
 
