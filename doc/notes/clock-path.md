@@ -21,13 +21,14 @@ position at the CLKD edge, so a gate switch opens one delay before its drain is 
 
 ### Delay
 
-The delay has two stages. Each is a long-channel inverter (NMOS 0.5 µm / 8 µm, PMOS
-1 µm / 5 µm) charging a 13 µm square of MIM, read by an ordinary gate, so every stage ends in a
-fast edge. A CLK edge takes one NMOS ramp and one PMOS ramp whichever way it goes, so the two
-directions come out within a few ns of each other. The MIM is large against the long channel's
-gate-drain capacitance, and X1 and X2 stay within 0.17 V of the rails in the clock bench at tt
-and fast_hot. From a CLK edge to the last phase line there are six gate outputs in series: X1,
-A, X2, the line U or V, the first line of a pair and the second.
+The delay has two stages. Each is a long-channel inverter (NMOS 0.3 µm / 4.8 µm, PMOS
+0.3 µm / 1.5 µm) charging a 15 µm square of MIM, read by an ordinary gate, so every stage ends in
+a fast edge. A CLK edge takes one NMOS ramp and one PMOS ramp whichever way it goes, so the two
+directions come out within a few ns of each other. The devices are narrow so that their channel
+charge kicks X1 and X2 little when CLK switches; with 1 µm / 5 µm and 0.5 µm / 8 µm devices the
+kick put 3.32 V across the gate of the next inverter at fast_hot (doc/notes/lean-clkgen.md). From
+a CLK edge to the last phase line there are six gate outputs in series: X1, A, X2, the line U or
+V, the first line of a pair and the second.
 
 ### Steering pairs
 
@@ -43,7 +44,8 @@ Two flip-flops, each a master and a slave latch, hold INIT. While EN is low ever
 its own device. With EN high the four latches clear in turn on CLK high, low, high and low, so
 INIT falls on the second CLK falling edge after EN. Each clear device passes the output of the
 stage before, which agrees with the stage's own state until that stage has cleared, so no latch
-is ever fought by its neighbour and nothing shares charge. The earlier cell ended init with a
+is ever fought by its neighbour and nothing shares charge. The clear devices switch with CLK for
+as long as the cell runs, so each latch node carries a 4 µm MIM square against their kick. The earlier cell ended init with a
 charge share into a Schmitt trigger, which could leave its input at mid-rail for a cycle and draw
 26 µA from VDDC; that circuit is gone.
 
@@ -67,32 +69,36 @@ line), with the CPU seconds of each run. The earlier 161-MOS cell took 38.6 s at
 
 | Clock bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| non-overlap, ns | 73.6 | 94.3 | 60.6 |
-| steering overlap, ns | 3.75 | 2.91 | 4.48 |
-| switch-off advance, ns | 95.1 | 116.0 | 80.0 |
+| non-overlap, ns | 72.9 | 91.4 | 60.8 |
+| steering overlap, ns | 3.89 | 3.03 | 4.65 |
+| switch-off advance, ns | 94.8 | 115.0 | 80.6 |
 | init after EN, µs | 40.01 | 40.02 | 40.01 |
-| advance at the end of init, ns | 15.7 | 20.5 | 12.8 |
-| CPU, s | 16.3 | 15.5 | 15.3 |
+| advance at the end of init, ns | 15.7 | 20.6 | 12.8 |
+| CPU, s | 13.0 | 12.9 | 12.3 |
 
-On the whole macro's idd deck at tt (640 µs from the parked operating point, 32 periods), scratch
-copies with `rusage` ran side by side, one with each cell. The lean cell took 318 s of analysis
-time against 506 s, with 543 accepted and 192 rejected time points a period against 754 and 284,
-and 2,650 Newton iterations a period against 3,660. In its own `signoff sim` run the deck reads
-101.675 µA (101.68 µA with the earlier cell). That is still about 10 s a period, so the clock
-generator's edges remain a large part of the macro's cost.
+The idd deck of the whole macro at tt (640 µs from the parked operating point, 32 periods)
+reads 101.696 µA with this cell (101.68 µA with the earlier one) and took 226 s of CPU in its
+`signoff sim` run, which shared the machine with the devices bench.
+
+Cost was compared on the first sizing of the lean cell (the same gates, with 1 µm / 5 µm and
+0.5 µm / 8 µm delay devices on 13 µm MIM squares and no MIM on the latch nodes). Scratch copies
+of the idd deck with `rusage` ran side by side, one with each cell. The lean cell took 318 s of
+analysis time against 506 s, with 543 accepted and 192 rejected time points a period against 754
+and 284, and 2,650 Newton iterations a period against 3,660. That is still about 10 s a period,
+so the clock generator's edges remain a large part of the macro's cost.
 
 Nearly all of those points sit within 100 ns of a CLK edge. In a 240 µs scratch run of the same
-deck with the lean cell, each edge took about 125 accepted points in its first 20 ns, 115 from
+deck with the first sizing, each edge took about 125 accepted points in its first 20 ns, 115 from
 20 to 100 ns (the CLKD burst) and under 45 in the rest of the half period. The clock bench at tt
 gives the same picture: the drive rail and the two shifters alone take 145 points an edge, most
 of them at the 1 ns corners of the CLK source, the lean cell adds about 175 (100 of them 50 to
 200 ns after the edge), and the earlier cell added about 280.
 
-The start-up bench's supply ramp now runs through at fast_hot (24.26 µs from the ramp, 7.86 µs
-from EN), where it used to stop at 6.03 µs, and at tt it reads 24.82 µs and 8.06 µs. At
-slow_cold it still stops, at 10.43 µs (10.46 µs before), with VDDC at 0.81 V. At the last
-accepted point every node of `lq_clkgen` is below VDDC and changing slowly, while the level
-shifters' N1 nodes and the PG node of `lq_bias` move fastest, so this stop is not yet explained.
+The steering lines are slow. At slow_cold the first line of each pair takes 46 ns and the second
+38 ns from 0.25 V to 2.0 V on the bench's 0.1 pF (scratch measurement), because the overlap
+comes from the first line's slow rise. Faster lines (0.5 µm / 1.2 µm and 0.5 µm / 1 µm PMOS, a
+4 µm NMOS on the second line) cut the overlap to 0.19 ns at slow_cold in a scratch run, so they
+were not taken.
 
 ## Level shifter
 
