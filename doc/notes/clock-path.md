@@ -94,6 +94,17 @@ gives the same picture: the drive rail and the two shifters alone take 145 point
 of them at the 1 ns corners of the CLK source, the lean cell adds about 175 (100 of them 50 to
 200 ns after the edge), and the earlier cell added about 280.
 
+The start-up bench runs its supply ramp through at every corner with this cell. It reads 24.80 µs
+from the ramp and 7.97 µs from EN at tt, 25.78 µs and 7.84 µs at slow_cold, and 24.33 µs and
+7.81 µs at fast_hot. With the earlier cell the ramp stopped at 10.46 µs at slow_cold and at
+6.03 µs at fast_hot.
+
+The devices bench runs through at slow_cold (largest V_GS 2.454 V, rail excursion 0.130 V
+running). At fast_hot it misses the gate rating: its running record reads 3.3036 V of V_GS on the
+NMOS of the P1DB inverter (gate U) and 3.3266 V of V_GD on the NMOS of U, a few ns after CLK
+edges, and its headroom run stops at 60.007 µs, 7 ns after the first CLK rising edge after init
+(doc/notes/lean-clkgen.md).
+
 The steering lines are slow. At slow_cold the first line of each pair takes 46 ns and the second
 38 ns from 0.25 V to 2.0 V on the bench's 0.1 pF (scratch measurement), because the overlap
 comes from the first line's slow rise. Faster lines (0.5 µm / 1.2 µm and 0.5 µm / 1 µm PMOS, a

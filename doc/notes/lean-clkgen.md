@@ -50,3 +50,15 @@ the CLKD burst. The final sizing above runs the whole bench at slow_cold (larges
 headroom 0.202 V, rail excursion 0.130 V running and 0.807 V parked at IIN, as with the earlier
 cell). We did not find which device ran away, so the kicks on X1, X2 and the latch nodes are the
 likely cause but not a proven one.
+
+## U and V kicked by the phase edges, not fixed
+
+With the sizing above the devices bench at fast_hot still reads 3.3036 V of V_GS on the NMOS that
+U drives in the P1DB inverter and 3.3266 V of V_GD on the NMOS of U, a few ns after CLK edges, and
+V is the node farthest beyond the rails (0.105 V). Its headroom run stops at 60.007 µs, 7 ns after
+the first CLK rising edge after init. In the NAND that makes P1B the device on U sits at the
+output, so when P1B rises its channel rises with it and lifts U; the device on V in the NOR that
+makes P2 does the same to V when P2 falls. Swapping the two stacks (CLKI and CLKN at the output,
+U and V at the rail) kept U and V within 7 mV of the rails in a scratch clock bench at fast_hot,
+but the whole-macro idd deck at tt then stopped at 120.083 µs, 83 ns after a CLK rising edge, in
+the CLKD burst. The swap was not kept, and the gate rating at fast_hot is still missed by 27 mV.
