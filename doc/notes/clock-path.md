@@ -78,7 +78,8 @@ line), with the CPU seconds of each run. The earlier 161-MOS cell took 38.6 s at
 
 The idd deck of the whole macro at tt (640 µs from the parked operating point, 32 periods)
 reads 101.696 µA with this cell (101.68 µA with the earlier one) and took 226 s of CPU in its
-`signoff sim` run, which shared the machine with the devices bench.
+`signoff sim` run, which shared the machine with the devices bench. At slow_cold it runs through
+as well (101.065 µA, 242 s of CPU).
 
 Cost was compared on the first sizing of the lean cell (the same gates, with 1 µm / 5 µm and
 0.5 µm / 8 µm delay devices on 13 µm MIM squares and no MIM on the latch nodes). Scratch copies
