@@ -81,12 +81,13 @@ reads 101.696 µA with this cell (101.68 µA with the earlier one) and took 226 
 `signoff sim` run, which shared the machine with the devices bench. At slow_cold it runs through
 as well (101.065 µA, 242 s of CPU).
 
-Cost was compared on the first sizing of the lean cell (the same gates, with 1 µm / 5 µm and
-0.5 µm / 8 µm delay devices on 13 µm MIM squares and no MIM on the latch nodes). Scratch copies
-of the idd deck with `rusage` ran side by side, one with each cell. The lean cell took 318 s of
-analysis time against 506 s, with 543 accepted and 192 rejected time points a period against 754
-and 284, and 2,650 Newton iterations a period against 3,660. That is still about 10 s a period,
-so the clock generator's edges remain a large part of the macro's cost.
+Scratch copies of the same deck with `rusage`, one with each cell, were started together at tt.
+The lean cell took 238 s of CPU against 396 s (7.4 s a period against 12.4 s), with 531 accepted
+and 172 rejected time points a period against 754 and 284, and 2,570 Newton iterations a period
+against 3,660. Both read the same supply current within 0.02 µA. The first sizing of the lean
+cell (1 µm / 5 µm and 0.5 µm / 8 µm delay devices, no MIM on the latch nodes) had taken 543 and
+192 points a period in an earlier pair of the same runs. The macro is still far from twice the filter alone,
+so the clock path remains a large part of its cost.
 
 Nearly all of those points sit within 100 ns of a CLK edge. In a 240 µs scratch run of the same
 deck with the first sizing, each edge took about 125 accepted points in its first 20 ns, 115 from
