@@ -1,10 +1,10 @@
-* cost_filter: lq_filter alone with ideal phases and bias lines, +-0.5 uA at fs/12.5, 20 us and then 20 cycles at 50 kHz
+* cost_filter: lq_filter alone with ideal phases and bias lines, +-0.5 uA at fs/12.5, 20 cycles at 50 kHz
 * Runs beside cost_top (make cost) for the cost a clock period; no row reads it.
 .include ../cells/lq_filter.spice
 .include ../cells/lq_biquad1.spice
 .include ../cells/lq_biquad2.spice
 
-.param fs=50k vc={vdd-0.6} tclk=20u
+.param fs=50k vc={vdd-0.6} tclk=0
 .param T={1/fs}
 
 VDDA VDDA 0 {vdd}
@@ -21,7 +21,8 @@ VBPM VBPM 0 {vdd-1.4}
 * drive rail at the phases' high level, and EN high on it as in the running macro
 VDDC VDDC 0 {vc}
 
-* phases as in the block testbench, 10 ns edges, from the first CLK rising edge at tclk
+* phases as in the block testbench, 10 ns edges, from the start. Held still for the first 20 us
+* (as the parked macro is), the block stopped on VBN at 4.5 us.
 VP1 P1 0 pulse(0 {vc} {tclk+0.1u} 10n 10n {T/2-0.2u} {T})
 VP1B P1B 0 pulse({vc} 0 {tclk+0.1u} 10n 10n {T/2-0.2u} {T})
 VP1D P1D 0 pulse(0 {vc} {tclk+0.2u} 10n 10n {T/2-0.2u} {T})
@@ -43,7 +44,7 @@ XF VDDA 0 VDDC IIN IOUT VBN VBNC VBPC VBPM VDDC P1 P1B P1D P1DB P2 P2B P2D P2DB 
 .save v(iout)
 
 .control
-tran 0.5u 420u
+tran 0.5u 400u
 rusage everything
 .endc
 .end
