@@ -230,32 +230,47 @@ to R30.
        init) switches about 34 gate outputs at some 20 serial instants an edge, and 144 MOS of
        trim DAC and static shifters are evaluated at every iteration while never switching.
      - high
-     - @R18_FIX@
+     - ``lq_clkgen`` rebuilt with 76 MOS: a shared delay of two stages, steering pairs driven
+       from one line each, init from four latches (doc/notes/clock-path.md). The trim DAC drives
+       its magnitude switches at VDDD levels, so only the sign keeps a shifter: 55 MOS with it,
+       against 134. Records as section 6 of the plan gives them. Open: ``make cost`` reads a ratio
+       of 4.9 (7.19 CPU-s a period for ``lq_top`` against 1.48 s for the filter alone, tt),
+       against 2.
      - ``make cost`` (README, CI time); the CI time of the fresh-clone run.
    * - R19
      - Untrimmed offset: 8 mismatch samples of ``lq_filter`` alone read −286 to +244 nA
        (σ 163 nA against 25 nA); the DC-path devices are 3 to 35 µm².
      - high
-     - @R19_FIX@
+     - Every DC-path device sized from its own current and gain to IOUT with the kit's
+       mismatch coefficients (doc/offset-budget.md, 21.0 nA root sum of squares, computed).
+       ``make offset-spread``: σ 15.1 nA over 8 samples of ``lq_filter`` alone, against 162.8 nA
+       before.
      - ``make offset-spread``; the offset rows on 16 samples of ``lq_top`` (``trim``).
    * - R20
      - Headroom −0.037 V at fast_hot on the S/H memory cascode: VBPC comes from a diode at about
        ten times the memories' current density, so it follows V_T but not mobility.
      - high
-     - @R20_FIX@
+     - VBPC (memories, copiers and buffers) and a new VBPM (coefficient mirrors) each come
+       from a diode at its own group's current density under a long triode device. A block-level
+       check of ``lq_filter`` with phase 1 frozen at ±1 µA gave 0.104 V at slow_cold and 0.112 V
+       at fast_hot (scratch deck, phase 2 not checked).
      - ``headroom`` at slow_cold and fast_hot (``devices``).
    * - R21
      - Parked, the sensor's current has no path at IIN, which sits on a junction below VSS; the
        devices bench judged only part of a tone period, running and parked.
      - high
-     - @R21_FIX@ The devices bench records a whole tone period running and parked, and
+     - A PMOS switch in ``lq_inbuf`` holds IIN at VDDC on the shifted EN; scratch parked runs
+       with a ±1 µA tone and ±1 µA DC kept IIN at 3.04 to 3.13 V (fast_hot) and 2.22 to 2.31 V
+       (slow_cold), the input gates within 0.78 V. The devices bench records a whole tone period running and parked, and
        ±1 µA DC running and parked (doc/benches/devices.md).
      - ``device_vgs``, ``device_vgd``, ``rail_excursion`` (``devices``).
    * - R22
      - The bias reference's cascode has its gate on VDDC, which can only source, and the init
        crowbar sags VDDC by 0.3 V and every bias line by 1.7 % at fast_hot.
      - medium
-     - @R22_FIX@
+     - The reference branch's cascode takes its gate from VBPM. Init is held by latches
+       and ends on a CLK edge with no charge share and no Schmitt trigger, so nothing conducts
+       across VDDC when it ends.
      - ``startup`` at the three corners.
    * - R23
      - The sign of the output is judged nowhere: fits use amplitudes and fs/fo divides by the
@@ -284,25 +299,33 @@ to R30.
      - With PMOS DC-path devices of 200 µm² and J sinks of 500 µm² the offset budget still misses
        (sec1's D1 copier pair alone 18 nA at IOUT, 32 nA in all against 25 nA).
      - high
-     - @R26_FIX@
+     - sec1's D1 copier pair is 2 × 756 µm² a device in unit instances, its sinks
+       2 × 1,750 µm²; every size comes from the device table. ``filterstep`` and ``filterstab``
+       still meet their rows at the three corners with the grown devices (settling 21 cycles,
+       least margin 57.8°).
      - The device table; ``make offset-spread``; the offset rows.
    * - R27
      - Init cleared on the first CLK falling edge after EN can end 2 µs after EN, while VBN is
        still far from its value, so every memory starts 1 to 3.5 µA from its zero-input state.
      - high
-     - @R27_FIX@
+     - Init ends on the second CLK falling edge after EN, 40 µs after it at every corner
+       (``clock``, init_us), when every bias line is within 1 % (``biasstart``, 25 to 29 µs).
      - ``clock`` (init_us); ``step`` and ``startup`` at the three corners.
    * - R28
      - One sized delay stage for the 50 ns non-overlap has an edge of about 1.6 times its delay,
        a slow ramp into logic.
      - high
-     - @R28_FIX@
+     - The 50 ns non-overlap comes from two shared stages, each a narrow long-channel
+       inverter into a 15 µm MIM square read by an ordinary gate, so every stage ends in a fast
+       edge.
      - ``clock`` at the three corners (rows ``clock_nonoverlap``, ``clock_overlap``).
    * - R29
      - An NMOS hold of IIN to VSS puts the whole VDDA across the input diode's gates; the
        earlier hold to VDDC lifted VDDC through a 0.4 µA bleed.
      - high
-     - @R29_FIX@
+     - IIN is held at VDDC by a PMOS switch on the shifted EN, and the drive rail's bleed
+       sinks 1.7 µA (slow_cold) to 3.1 µA (fast_hot); the parked runs kept VDDC at 2.21 to
+       3.12 V.
      - ``device_vgs``, ``device_vgd``, ``rail_excursion`` with EN low over a whole tone period
        and at ±1 µA DC.
    * - R30

@@ -19,8 +19,9 @@ built as a transposed signal-flow graph whose coefficients are counts of 0.25 un
 ```
           VDDD domain                     VDDC drive rail (lq_drvrail)
  CLK ──► lq_lvlup ──► lq_clkgen ──► P1 P1B P1D P1DB P2 P2B P2D P2DB (all switches PMOS)
- EN  ──► lq_lvlup ──┬────────────► lq_bias ──► VBN VBNC VBPC
- TRIM4..0 ► lq_lvlup┴────────────► lq_trimdac ───────────────────────────────┐
+ EN  ──► lq_lvlup ──┬────────────► lq_bias ──► VBN VBNC VBPC VBPM
+ TRIM4 ► lq_lvlup ──┤
+ TRIM3..0 ──────────┴────────────► lq_trimdac ───────────────────────────────┐
                                                                              ▼
  IIN ─► lq_inbuf ─► lq_sh ─► [ sec1: lq_diff ×2 + lq_coef1 ] ─► [ sec2: lq_diff ×2 + lq_coef2 ] ─► lq_outbuf ─► IOUT
         k = 0.5     S/H       lq_biquad1                          lq_biquad2                       1/k = 2
@@ -38,12 +39,12 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 | VDDA | supply | analog | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | core | 1.08 to 1.32 V | level-shifter inputs |
 | VSS | supply | | 0 V | the only ground |
-| IIN | in | analog | about VDDA − 0.9 V | signal current, ±1 µA peak, positive into the pin |
+| IIN | in | analog | about VDDA − 0.9 V, VDDC with EN low | signal current, ±1 µA peak, positive into the pin |
 | IOUT | out | analog | VMID ± 0.46 V | held output current, positive out of the pin |
 | IBIAS | in | analog | about 1.1 V | 1 µA reference, sunk by the macro |
 | CLK | in | VDDD | logic | 25 to 50 kHz, 50 % duty |
 | EN | in | VDDD | logic, static | low: bias off, phases parked, IOUT high-impedance |
-| TRIM4..TRIM0 | in | VDDD | logic, static | TRIM4 = 1 sinks; TRIM3..0 × 10 nA |
+| TRIM4..TRIM0 | in | VDDD | logic, static | TRIM4 = 1 sinks; TRIM3..0 × 10 nA, read at VDDD levels by the DAC's switches |
 
 ## Results
 

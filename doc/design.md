@@ -94,10 +94,12 @@ on. A switch is on when its phase signal's complement (P1B, P2B, P1DB, P2DB) is 
 low every phase output is parked high, so every switch is off and no switch gate sits at VSS
 beside a node near VDDA.
 
-After enable, the clock generator holds an init phase of 30 to 60 µs in which every switch is
-closed. Each memory is then a diode on its own node and starts from the state that the input and
-the rising bias set, instead of from whatever it held. The filter then settles from its offset
-alone, within about 20 cycles.
+After enable, the clock generator holds an init phase in which every switch is closed, until the
+second CLK falling edge after EN (40 µs at 50 kHz with the fixture's phase, 60 to 80 µs at
+25 kHz). Each memory is then a diode on its own node and starts from the state that the input
+and the settled bias lines set, instead of from whatever it held. Leaving init still kicks IOUT
+by about 200 nA, and the filter rings out from that with its slowest pole pair, decaying by
+about 0.87 a cycle (doc/notes/trim-first-read.md).
 
 ## Bias lines
 

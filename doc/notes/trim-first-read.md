@@ -1,0 +1,33 @@
+# The trim bench's first read is not settled after 30 cycles
+
+The trim bench reads the untrimmed offset 30 cycles after the clock starts and checks it
+against the window 8 cycles earlier (doc/benches/trim.md). On the macro with the lean clock
+generator, the resized DC path and the parked input hold, the first mismatch sample at tt failed
+that check: the windows read +6.9 and −5.1 nA (248 CPU-s for the 30 cycles, a direct run of the
+bench on the `signoff sim` header and netlist of sample 1, schematic). The same bench on the
+cells before the clock generator was replaced read +34.4 and −26.9 nA.
+
+## Cause
+
+A scratch run of the whole macro at tt with nominal devices and zero input (60 cycles from the
+parked start, schematic, cells as merged at 8f723b8) shows the output ringing after init ends:
+
+| Cycle after the clock starts | 2 | 6 | 14 | 20 | 27 | 34 | 41 | 48 | 55 |
+|---|---|---|---|---|---|---|---|---|---|
+| IOUT, nA | −31.9 | +148.7 | −53.4 | −7.9 | −20.8 | −17.1 | −18.1 | −17.8 | −17.9 |
+
+The ring has a period of about 14 cycles and decays by about 0.87 a cycle, which is the high-Q
+pole pair of the response (sec2) and no slow bias line: in the `biasstart` run at tt every bias
+line is within a few µV of its final value 100 µs after EN. So it is the filter answering a kick
+of about 200 nA at IOUT when init releases the memories from their diodes. Thirty cycles leave
+some 3 nA of it, and two windows 8 cycles apart fall about half a ring period apart, so they
+differ by several nA. Windows at cycles 38 to 41 and 46 to 49 of the nominal run agree within
+0.2 nA.
+
+## What it would take
+
+Either a smaller kick at the end of init (the memories leave their diodes with the offset of
+the init state, which differs from the running state's) or a first read after about 50 cycles.
+The longer read makes a sample about 270 periods, some 36 CPU-minutes at 8 s a period, which the
+CI budget cannot carry for 16 samples, so the bench keeps the 30 cycles of the plan and the
+offset rows stay open.
