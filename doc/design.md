@@ -95,8 +95,7 @@ low every phase output is parked high, so every switch is off and no switch gate
 beside a node near VDDA.
 
 After enable, the clock generator holds an init phase in which every switch is closed, until the
-second CLK falling edge after EN (40 µs at 50 kHz with the fixture's phase, 60 to 80 µs at
-25 kHz). Each memory is then a diode on its own node and starts from the state that the input
+second CLK falling edge after EN (40 µs after EN in the clock bench at 50 kHz). Each memory is then a diode on its own node and starts from the state that the input
 and the settled bias lines set, instead of from whatever it held. Leaving init still kicks IOUT
 by about 200 nA, and the filter rings out from that with its slowest pole pair, decaying by
 about 0.87 a cycle (doc/notes/trim-first-read.md).
