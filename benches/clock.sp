@@ -23,12 +23,9 @@ CL7 P2D 0 0.1p
 CL8 P2DB 0 0.1p
 
 .tran 0.2u 230u
-* init ends on the second CLK falling edge after EN (10 us), at 50 us: gate switch 1 opens, then
-* the dump leg of pair 1 closes
+* init ends at the first CLK falling edge after EN (10 us) that follows a CLK high: 30 us
 .meas tran init_end when v(p1b)=vth rise=1
 .meas tran init_us param='(init_end-10u)*1e6'
-.meas tran init_dump when v(p1d)=vth fall=1
-.meas tran init_advance_ns param='(init_dump-init_end)*1e9'
 * cycle 9: CLK falls at 210 us (phase 1 ends) and rises at 220 us (phase 2 ends)
 .meas tran p1_off when v(p1b)=vth rise=1 from=209.9u
 .meas tran p2_on when v(p2b)=vth fall=1 from=209.9u
