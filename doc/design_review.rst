@@ -230,12 +230,12 @@ to R30.
        init) switches about 34 gate outputs at some 20 serial instants an edge, and 144 MOS of
        trim DAC and static shifters are evaluated at every iteration while never switching.
      - high
-     - ``lq_clkgen`` rebuilt with 76 MOS: a shared delay of two stages, steering pairs driven
-       from one line each, init from four latches (doc/notes/clock-path.md). The trim DAC drives
-       its magnitude switches at VDDD levels, so only the sign keeps a shifter: 55 MOS with it,
-       against 134. Records as section 6 of the plan gives them. Open: ``make cost`` reads a ratio
-       of 4.9 (7.19 CPU-s a period for ``lq_top`` against 1.48 s for the filter alone, tt),
-       against 2.
+     - The trim DAC drives its magnitude switches at VDDD levels, so only the sign keeps a
+       shifter: 55 MOS with it, against 134. A 76-MOS clock generator (shared two-stage delay,
+       steering pairs from one line each, init from four latches) cut the macro to 7.19 CPU-s a
+       period against 1.48 s for the filter alone (``make cost``, ratio 4.9), but the macro with
+       it stopped at slow_cold, so it is kept on a branch and the 161-MOS cell stays
+       (doc/notes/clock-path.md). Open.
      - ``make cost`` (README, CI time); the CI time of the fresh-clone run.
    * - R19
      - Untrimmed offset: 8 mismatch samples of ``lq_filter`` alone read −286 to +244 nA
@@ -268,9 +268,9 @@ to R30.
      - The bias reference's cascode has its gate on VDDC, which can only source, and the init
        crowbar sags VDDC by 0.3 V and every bias line by 1.7 % at fast_hot.
      - medium
-     - The reference branch's cascode takes its gate from VBPM. Init is held by latches
-       and ends on a CLK edge with no charge share and no Schmitt trigger, so nothing conducts
-       across VDDC when it ends.
+     - The reference branch's cascode takes its gate from VBPM, so no bias line is referred to
+       VDDC while running. Open: the init share and its Schmitt trigger stay in the clock
+       generator with the 161-MOS cell; the lean cell that removes them is not taken (R18).
      - ``startup`` at the three corners.
    * - R23
      - The sign of the output is judged nowhere: fits use amplitudes and fs/fo divides by the
@@ -308,16 +308,16 @@ to R30.
      - Init cleared on the first CLK falling edge after EN can end 2 µs after EN, while VBN is
        still far from its value, so every memory starts 1 to 3.5 µA from its zero-input state.
      - high
-     - Init ends on the second CLK falling edge after EN, 40 µs after it at every corner
-       (``clock``, init_us), when every bias line is within 1 % (``biasstart``, 25 to 29 µs).
+     - Open: the 161-MOS cell ends init on the first CLK falling edge after EN (init_us about
+       20 µs). The lean cell ends it on the second, 40 µs after EN at every corner, and is not
+       taken (R18). Records start 30 cycles after the clock (step, gain, THD, trim).
      - ``clock`` (init_us); ``step`` and ``startup`` at the three corners.
    * - R28
      - One sized delay stage for the 50 ns non-overlap has an edge of about 1.6 times its delay,
        a slow ramp into logic.
      - high
-     - The 50 ns non-overlap comes from two shared stages, each a narrow long-channel
-       inverter into a 15 µm MIM square read by an ordinary gate, so every stage ends in a fast
-       edge.
+     - The 161-MOS cell's delay is a chain of eight short long-channel stages, each a few ns,
+       with no single slow ramp (doc/notes/clock-path.md).
      - ``clock`` at the three corners (rows ``clock_nonoverlap``, ``clock_overlap``).
    * - R29
      - An NMOS hold of IIN to VSS puts the whole VDDA across the input diode's gates; the

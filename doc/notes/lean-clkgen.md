@@ -1,5 +1,8 @@
 # Lean clock generator: failures on the way
 
+These notes are on the 76-MOS generator kept on the branch `clkgen`. It is not the cell in
+`cells/`, because the whole macro with it stopped at slow_cold (doc/notes/clock-path.md).
+
 ## Steering pairs broke before they made
 
 The first sizing of the lean `lq_clkgen` gave both lines of each steering pair a 0.5 µm / 1 µm
