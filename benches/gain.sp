@@ -1,4 +1,4 @@
-* gain: one +-0.5 uA tone a run at fs/12.5 and fs/6.25, fs = 50 kHz, 25 samples after 30 cycles
+* gain: one +-0.5 uA tone a run at fs/12.5 and fs/6.25, fs = 50 kHz, 25 samples after 50 cycles
 .include fixture.sp
 .param iin_amp=0.5u
 .save v(iout) v(vmid) v(clk)
@@ -8,8 +8,8 @@ set wr_singlescale
 set wr_vecnames
 let fsv = 50e3
 let period = 1/fsv
-let first = 20e-6 + 30.95*period + 5e-9
-let tstop = 20e-6 + 56*period
+let first = 20e-6 + 50.95*period + 5e-9
+let tstop = 20e-6 + 76*period
 alterparam fs = $&fsv
 
 * fs/12.5: two periods in the record

@@ -1,4 +1,4 @@
-* thd: coherent 1 kHz tone at +-0.5 uA and +-1 uA, fs = 50 kHz, two tone periods (100 samples) after 30 cycles
+* thd: coherent 1 kHz tone at +-0.5 uA and +-1 uA, fs = 50 kHz, two tone periods (100 samples) after 50 cycles
 .include fixture.sp
 .param fin=1k
 .save v(iout) v(vmid) v(clk)
@@ -8,8 +8,8 @@ set wr_singlescale
 set wr_vecnames
 let fsv = 50e3
 let period = 1/fsv
-let first = 20e-6 + 30.95*period + 5e-9
-let tstop = 20e-6 + 131*period
+let first = 20e-6 + 50.95*period + 5e-9
+let tstop = 20e-6 + 151*period
 alterparam fs = $&fsv
 
 alterparam iin_amp = 0.5e-6

@@ -334,8 +334,8 @@ to R30.
        few samples for fs/fo.
      - high
      - Checks as R24 gives them; held reads 30 cycles after VDDA steps to 3.6 V inside the run.
-       The step record stays 30 + 80 cycles at both rates: with the step in cycle 15 the ring
-       after init was still in the baseline and fs/fo read 12.56 to 12.60 (fresh-clone run at
-       7c3651c). The THD record stays two tone periods (100 samples), because its fit takes every
+       The step, gain and THD records start 50 cycles after the clock: the filter rings out from
+       the kick that init leaves (about 1.2 µA at slow_cold with the 161-MOS clock generator),
+       and with the step in cycle 15 fs/fo read 12.56 to 12.60 (fresh-clone run at 7c3651c). The THD record stays two tone periods (100 samples), because its fit takes every
        harmonic up to Nyquist and one period gives as many terms as samples.
      - ``tests/test_trim_bench.py`` (read times); the CI time table in the README.

@@ -113,8 +113,7 @@ edge (gain at 90.094 and 160.096 µs, step at 360.096 and 700.096 µs, THD at 23
 CLKD and the slow first lines of the steering pairs switch at that corner, and the start-up
 deck's ramp stopped at 10.73 µs (slow_cold) and 5.40 µs (fast_hot). With the drive rail of
 5407124 (0.4 µA bleed, VDDC about 57 mV higher) the gain deck at slow_cold still stopped, later
-(280.095 and 450.09 µs, scratch `signoff sim`). With this cell and everything else the same, the
-same gain deck at slow_cold ran through. The runaway device was not named; the slow steering
+(280.095 and 450.09 µs, scratch `signoff sim`). With the 161-MOS cell and everything else the same, the same gain deck at slow_cold ran through without a stop, though its fs/6.25 record, 30 cycles after the clock starts, still held enough of the ring after init (a kick of about 1.2 µA there) for the sine fit to refuse it; the gain, step and THD records now start 50 cycles after the clock. The runaway device was not named; the slow steering
 lines (38 to 46 ns at slow_cold, from a 0.5 µm / 3 µm PMOS) are a slow ramp into a gate, which
 is the first suspect. The lean cell also misses the gate rating at fast_hot by 27 mV (U and V
 kicked by the phase edges).
