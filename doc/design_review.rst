@@ -310,7 +310,8 @@ to R30.
      - high
      - Open: the 161-MOS cell ends init on the first CLK falling edge after EN (init_us about
        20 µs). The lean cell ends it on the second, 40 µs after EN at every corner, and is not
-       taken (R18). Records start 30 cycles after the clock (step, gain, THD, trim).
+       taken (R18). The step, gain and THD records start 50 cycles after the clock, the trim
+       bench's first read after 30 (R30).
      - ``clock`` (init_us); ``step`` and ``startup`` at the three corners.
    * - R28
      - One sized delay stage for the 50 ns non-overlap has an edge of about 1.6 times its delay,
