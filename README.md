@@ -129,11 +129,16 @@ All tests (pytest, then `signoff run` on every configuration, then the pending l
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file; `coef_units.py` types out `lq_coef1` and `lq_coef2`, `clkgen_gates.py` types out `lq_clkgen` |
-| benches/ | `fixture.sp` (sensor, clock, bias, ADC load, pins) and one deck a row |
-| lq/ | Python: quantized response, measurements, trim search, ngspice driver, command benches |
-| tests/ | pytest; `tests/cases/` holds inputs written for the tests |
+| benches/ | `fixture.sp` (sensor, clock, bias, ADC load, pins), one deck a row, the block decks, `crossings.toml` (the corners of `make crossings`); `clock_pwl.py` and `trimdac_codes.py` type out their `.inc` files |
+| lq/ | Python: quantized response, measurements, trim search, ngspice driver, command benches (devices, stab, trim), `cost.py` |
+| tests/ | pytest; `tests/cases/` holds inputs written for the tests, `tests/faults/` the planted faults |
 | signoff/ | `lattice_quarter.toml`, the locked limits and `pending` |
-| doc/ | design review, design notes and failure notes |
+| doc/ | design review, design notes, the offset budget (`offset_budget.py` types out `offset-budget.md`), bench notes and failure notes |
+
+The make targets beside `test` and `sim` are benchmarks and design aids, run outside CI:
+`cost` (the macro beside the filter alone), `offset-spread` (8 mismatch samples of the filter
+alone), `sine300` (300 cycles at each corner) and `crossings` (the block benches at the
+crossings of the ranges).
 
 ## CI time
 
