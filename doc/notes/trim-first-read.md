@@ -4,13 +4,17 @@ The trim bench reads the untrimmed offset 30 cycles after the clock starts and c
 against the window 8 cycles earlier (doc/benches/trim.md). On the macro with the lean clock
 generator, the resized DC path and the parked input hold, the first mismatch sample at tt failed
 that check: the windows read +6.9 and −5.1 nA (248 CPU-s for the 30 cycles, a direct run of the
-bench on the `signoff sim` header and netlist of sample 1, schematic). The same bench on the
-cells before the clock generator was replaced read +34.4 and −26.9 nA.
+bench on the `signoff sim` header and netlist of sample 1, schematic). With the 161-MOS clock
+generator, which ends init on the first CLK falling edge after EN and is the cell in `cells/`,
+every sample of the fresh-clone `.ci/run` at b2e5a5b failed the same check with windows about
+62 nA apart (for example +63.7 and +2.2 nA), because init then ends before the bias lines have
+settled and the kick is several times larger.
 
 ## Cause
 
 A scratch run of the whole macro at tt with nominal devices and zero input (60 cycles from the
-parked start, schematic, cells as merged at 8f723b8) shows the output ringing after init ends:
+parked start, schematic, cells as merged at 8f723b8 with the lean clock generator) shows the
+output ringing after init ends:
 
 | Cycle after the clock starts | 2 | 6 | 14 | 20 | 27 | 34 | 41 | 48 | 55 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -26,8 +30,9 @@ differ by several nA. Windows at cycles 38 to 41 and 46 to 49 of the nominal run
 
 ## What it would take
 
-Either a smaller kick at the end of init (the memories leave their diodes with the offset of
-the init state, which differs from the running state's) or a first read after about 50 cycles.
+Either a smaller kick at the end of init (init ending on the second CLK falling edge after EN,
+once the bias lines are up, as the lean generator does, and then the memories' own difference
+between the init state and the running state) or a first read after about 50 cycles.
 The longer read makes a sample about 270 periods, some 36 CPU-minutes at 8 s a period, which the
 CI budget cannot carry for 16 samples, so the bench keeps the 30 cycles of the plan and the
 offset rows stay open.
