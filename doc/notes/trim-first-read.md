@@ -32,7 +32,8 @@ differ by several nA. Windows at cycles 38 to 41 and 46 to 49 of the nominal run
 
 Either a smaller kick at the end of init (init ending on the second CLK falling edge after EN,
 once the bias lines are up, as the lean generator does, and then the memories' own difference
-between the init state and the running state) or a first read after about 50 cycles.
+between the init state and the running state) or a first read after about 50 cycles with the lean
+generator's kick, and about 65 with the present one's.
 The longer read makes a sample about 270 periods, some 36 CPU-minutes at 8 s a period, which the
 CI budget cannot carry for 16 samples, so the bench keeps the 30 cycles of the plan and the
 offset rows stay open.
