@@ -18,7 +18,7 @@
 * the macro's bias, rail and EN path around the filter; phase line k is VDDC times the
 * unit pulse U<k>, so the lines follow the rail as the clock generator's outputs would
 .subckt bias_block VDDA VDDD VSS IIN IOUT IBIAS EN U1 U1B U1D U1DB U2 U2B U2D U2DB
-XRAIL VDDA VSS VDDC lq_drvrail
+XRAIL VDDA VSS VDDC ENH lq_drvrail
 XLEN VDDD VDDC VSS EN ENH lq_lvlup
 XBI VDDA VSS VDDC IBIAS ENH VBN VBNC VBPC VBPM lq_bias
 BP1 P1 VSS V = V(VDDC) * V(U1)

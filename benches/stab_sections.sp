@@ -24,7 +24,7 @@ XOB VDDA VSS O IOUT VBN VBNC VBPC P1 P1B P1D lq_outbuf
 .ends stab_filter
 
 .subckt stab_top VDDA VDDD VSS IIN IOUT IBIAS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Y1 YR1 Y2 YR2 VBN VBNR
-XRAIL VDDA VSS VDDC lq_drvrail
+XRAIL VDDA VSS VDDC ENH lq_drvrail
 
 * VDDD to VDDC shifters
 XLCLK VDDD VDDC VSS CLK CLKH lq_lvlup

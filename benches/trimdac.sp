@@ -14,7 +14,7 @@ CBIAS IBIAS 0 2p
 VEN EN 0 pwl(0 0 10u 0 10.01u {vddd})
 .include trimdac_codes.inc
 
-XRAIL VDDA 0 VDDC lq_drvrail
+XRAIL VDDA 0 VDDC ENH lq_drvrail
 XLEN VDDD VDDC 0 EN ENH lq_lvlup
 XLT4 VDDD VDDC 0 TRIM4 T4 lq_lvlup
 XBI VDDA 0 VDDC IBIAS ENH VBN VBNC VBPC VBPM lq_bias

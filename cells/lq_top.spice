@@ -1,6 +1,6 @@
 * lq_top: the macro, filter with drive rail, shifters, clock generator, bias and trim DAC
 .subckt lq_top VDDA VDDD VSS IIN IOUT IBIAS CLK EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XRAIL VDDA VSS VDDC lq_drvrail
+XRAIL VDDA VSS VDDC ENH lq_drvrail
 
 * VDDD to VDDC shifters
 XLCLK VDDD VDDC VSS CLK CLKH lq_lvlup

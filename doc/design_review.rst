@@ -324,9 +324,10 @@ to R30.
      - An NMOS hold of IIN to VSS puts the whole VDDA across the input diode's gates; the
        earlier hold to VDDC lifted VDDC through a 0.4 µA bleed.
      - high
-     - IIN is held at VDDC by a PMOS switch on the shifted EN, and the drive rail's bleed
-       sinks 1.7 µA (slow_cold) to 3.1 µA (fast_hot); the parked runs kept VDDC at 2.21 to
-       3.12 V.
+     - IIN is held at VDDC by a PMOS switch on the shifted EN, and a parked bleed in the drive
+       rail, a PMOS gated by the shifted EN, sinks about 1.7 µA at slow_cold while EN is low
+       (off while running, since an always-on bleed of that size left the clock bench without an
+       operating point at slow_cold).
      - ``device_vgs``, ``device_vgd``, ``rail_excursion`` with EN low over a whole tone period
        and at ±1 µA DC.
    * - R30

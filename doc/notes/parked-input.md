@@ -3,9 +3,11 @@
 With EN low the bias lines park, so the input buffer's cascode and its J sink are off. A PMOS
 switch in `lq_inbuf` (XPK, 1 µm × 0.5 µm, gate on the shifted EN) then holds IIN at VDDC for
 either sign of the sensor's current. Current out of the pin comes from the drive rail's diode,
-and current into the pin goes into the rail's bleed, which sinks 1.7 µA at slow_cold, 2.4 µA at
-tt and 3.1 µA at fast_hot, more than the sensor's 1 µA peak. Running, the switch's gate and
-source are both at VDDC and IIN sits below it, so the switch is off.
+and current into the pin goes into the rail's parked bleed, a 0.5 µm × 12 µm PMOS from VDDC to
+VSS with its gate on the shifted EN, which sinks about 1.7 µA at slow_cold (about 2.0 µA with
+the rail's own 0.4 µA bleed, parked operating point of the clock bench), more than the sensor's
+1 µA peak. Running, the switch's gate and source are both at VDDC and IIN sits below it, so the
+switch is off, and the parked bleed is off too.
 
 ## What was wrong
 
@@ -16,14 +18,19 @@ onto a junction: the devices bench at fast_hot, with a 1 µA, 1 kHz tone and EN 
 A first switch to VDDC, with the rail's bleed at about 0.4 µA, let the sensor's positive
 half-wave lift VDDC from 3.19 V to 3.39 V within 280 µs in a parked run at fast_hot, and the init
 Schmitt trigger's output, kicked on each CLK edge, reached 3.50 V against the 3.3 V gate rating.
-The bleed is now a 0.5 µm × 40 µm NMOS diode in place of 0.5 µm × 200 µm. It lowers the running
-VDDC by 57 mV at slow_cold (2.324 to 2.267 V) and 88 mV at fast_hot (3.186 to 3.098 V), in
-operating points of the drive rail alone.
+The bleed was first made a 0.5 µm × 40 µm NMOS diode in place of 0.5 µm × 200 µm (1.7 µA at
+slow_cold, 2.4 µA at tt, 3.1 µA at fast_hot, always on). That lowered the running VDDC by 57 mV
+at slow_cold, and the clock bench at slow_cold then found no operating point (gmin stepping,
+source stepping and the transient operating point all failed, fresh-clone run at b2e5a5b). The
+always-on bleed is back at 0.5 µm × 200 µm, and the parked bleed above is switched by EN, which
+gives the clock bench its operating point at slow_cold again (non-overlap 87.1 to 123.6 ns,
+overlap 1.35 to 2.07 ns over the three corners, `signoff sim`).
 
 ## Checks
 
-Parked runs of the whole macro (the fixture with EN low and the clock running, scratch decks run
-by hand with the sign-off header of each corner), judged from 40 µs to the end. The tone is
+Parked runs of the whole macro with the always-on 40 µm bleed (the fixture with EN low and the
+clock running, scratch decks run by hand with the sign-off header of each corner), judged from
+40 µs to the end; they were not repeated with the switched bleed. The tone is
 ±1 µA at 1 kHz from 20 µs to 1.04 ms, a whole tone period, and the DC runs last 420 µs.
 Schematic figures:
 
