@@ -48,63 +48,66 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 
 ## Results
 
-The whole macro simulates at every corner: `lq_top`, every analog block as transistors, with the
-real clock generator, shifters, drive rail, bias and trim DAC. The figures below are schematic
-figures from the fresh-clone `.ci/run` at 97723a2 (`signoff run`, each bench at the corners its
-rows name), except where a row says otherwise. That run ended SIGNOFF OPEN with 21 of 34 items
-passed.
+This stop rebuilt the offset path, the trim DAC, the parked input and the trim bench, and tried
+a lean clock generator that was not kept (below). The present design has not had a complete
+fresh-clone run yet. The table gives the figures that stand, every one from the schematic, with
+the run that made it:
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
+- A: the fresh-clone `.ci/run` at 7c3651c, with the lean clock generator (since taken out) and
+  the drive rail's always-on 40 µm bleed; figures of blocks that are unchanged since.
+- B: the fresh-clone `.ci/run` at b2e5a5b, with the 161-MOS clock generator and the always-on
+  40 µm bleed, stopped before its step, gain and THD decks finished (their 45 and 90 minute
+  limits were too short for a shared machine and are now raised).
+- C: `signoff sim` runs of the present cells.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| function_tt, function (fs/fo, 50 and 25 kHz) | 12.12 to 12.62 | 12.3667, 12.3664 | 12.3658, 12.3656 | 12.3764, 12.3766 | lq_top, step deck |
-| step_settle | ≤ 40 cycles | 21, 21 | 21, 21 | 21, 21 | same |
-| step_tail | ≤ 5 nA p-p | 0.469, 0.477 | 0.468, 0.468 | 0.450, 0.449 | same |
-| gain_fo (fs/12.5) | ±0.5 dB | +0.0077 dB | +0.0065 dB | −0.0171 dB | lq_top, gain deck |
-| gain_2fo (fs/6.25) | ±1 dB | −0.0032 dB | −0.0042 dB | −0.0266 dB | same |
-| thd (±0.5 µA) | ≤ −40 dBc | −75.5 dBc | −74.4 dBc | −69.7 dBc | lq_top, thd deck |
-| thd_full (±1 µA, stretch) | ≤ −46 dBc | −72.4 dBc | −73.7 dBc | −65.8 dBc | same |
-| idd | ≤ 160 µA | 101.68 µA | | | lq_top, idd deck |
-| loop_pm | ≥ 45° | 55.2° | 57.8° | 51.5° | lq_top, stab deck |
-| startup | ≤ 50 µs | 24.79 µs from the ramp, 7.97 µs from EN | stops in the ramp (10.46 µs) | stops in the ramp (6.03 µs) | lq_top, start-up deck |
-| device_vgs, device_vgd | ≤ 3.3 V at fast_hot | | | 3.292 V, 3.289 V | lq_top, devices deck |
-| rail_excursion (own) | ≤ 0.3 V | | 0.130 V running, 0.807 V parked (IIN) | 0.109 V running, 0.563 V parked (IIN) | same |
-| headroom | ≥ 0.1 V | | 0.202 V | −0.037 V (S/H memory cascode at −1 µA) | same |
-| parked_rating (own) | ≤ 3.3 V at fast_hot | | | 3.186 V | static operating points |
-| clock_nonoverlap (own) | ≥ 50 ns | 101.2 ns | 123.6 ns | 87.1 ns | drive rail, shifters, clock generator |
-| clock_overlap (own) | ≥ 0.5 ns | 1.61 ns | 2.07 ns | 1.35 ns | same |
-| bias_startup | ≤ 50 µs | 20.42, 8.43 µs | 20.24, 8.29 µs | 20.47, 8.26 µs | lq_bias, drive rail and EN shifter into lq_filter |
-| offset_untrimmed, _trimmed, _held | as locked, 16 samples | each sample cut off after 1 minute | | | lq_top, trim bench |
+| clock_nonoverlap | ≥ 50 ns | 101.1 | 123.6 | 87.1 | C |
+| clock_overlap | ≥ 0.5 ns | 1.61 | 2.07 | 1.35 | C |
+| idd | ≤ 160 µA | 107.7 | | | B |
+| loop_pm (both loops, ±1 µA) | ≥ 45° | 59.0 to 73.1 | 59.5 to 74.1 | 58.4 to 72.4 | B |
+| startup (from the ramp, from EN) | ≤ 50 µs | 26.6, 40.6 | 23.5, 38.0 | 62.7, 53.0 (pending) | B |
+| filter_function (50, 25 kHz) | 12.12 to 12.62 | 12.38, 12.37 | 12.37, 12.37 | 12.42, 12.44 | A |
+| filter_settle | ≤ 40 cycles | 21 | 21 | 21 | A |
+| filter_tail | ≤ 5 nA | 0.450, 0.443 | 0.462, 0.464 | 0.383, 0.371 | A |
+| filter_loop_pm | ≥ 45° | 58.4 to 77.2 | 58.9 to 77.4 | 57.9 to 75.3 | A |
+| filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748, 3.749 | 4.749, 3.750 | 4.737, 3.743 | A |
+| bias_startup | ≤ 50 µs | 25.3, 29.2 | 23.2, 28.0 | 27.5, 30.6 | A |
+| offset_untrimmed, _trimmed, _held | as locked, 16 samples | not measured: every first read fails its settling check (pending) | | | B |
+| function, step_settle, step_tail, dc_gain, gain_fo, gain_2fo, thd | as locked | not measured on the present design | | | |
+| device_vgs, device_vgd, rail_excursion, headroom, devices_off | as locked | not measured on the present design; with the lean generator (A) 3.223 V, 3.245 V, 0.101 V, 0.0954 V and 1 at fast_hot | | | A |
 | dr, model_match, logic_*, flow_* | as locked | not built | | | |
 
-The block rows (filter_function, filter_settle, filter_tail, filter_loop_pm and the loop gains)
-passed in the same run on `lq_filter` with ideal phases: fs/fo 12.356 to 12.369 at tt and 12.322
-at fast_hot, least loop margin 50.8°.
+On the 97723a2 cells, before this stop's changes, the same rows read fs/fo 12.366 to 12.377,
+settling 21 cycles, gain errors within 0.03 dB and THD −69.7 to −75.5 dBc at the three corners
+(the README of that run). With the lean generator (A) the gain errors at tt and fast_hot were
++0.021 and +0.015 dB at fs/12.5 and +0.064 and +0.065 dB at fs/6.25.
+
+Figures of other runs, all schematic:
+
+| Figure | Value | Run |
+|---|---|---|
+| cost a 50 kHz period at tt, `make cost` before this work | lq_top 15.37 CPU-s, lq_filter alone 1.80 s, ratio 8.5 (786 + 300 points a period against 249 + 51) | `make cost` at b715f7e, 161-MOS clock generator, old DAC |
+| the same with the lean clock generator (not taken) | lq_top 7.19 CPU-s, filter alone 1.48 s, ratio 4.9 (544 + 183 points a period) | `make cost` after the merge at 8f723b8 |
+| idd deck at tt, lean DAC and 161-MOS clock generator | 10.5 CPU-s a period against 12.1 s with the old DAC, side by side | `signoff sim` on the branch of the DAC work |
+| offset spread of lq_filter alone, 8 samples, 40 cycles, tt | σ 15.1 nA (mean −15.7 nA), against σ 162.8 nA before the resizing | `make offset-spread` |
+| offset budget, root sum of squares at IOUT | 21.0 nA against 25 nA (computed from the kit's mismatch coefficients) | `doc/offset_budget.py` |
+| trim DAC, LSB and 7→8 DNL | 10.016, 9.892 and 10.122 nA (tt, slow_cold, fast_hot), DNL within 0.0031 LSB, settled to 1 nA within 5.4 µs; 9.897 nA at tt with the resized bias lines | `trimdac` bench, on the branch of the DAC work and then at tt after the merge |
+| parked input with ±1 µA tone and DC, EN low | IIN 3.04 to 3.13 V (fast_hot), 2.22 to 2.31 V (slow_cold); input gates within 0.78 V | scratch parked decks, with the always-on 40 µm bleed of that time |
 
 What the runs show:
 
-- The step, gain, THD, stab and devices decks now run through at every corner. The stops of the
-  earlier runs fell 0.3 to 3 ns into an edge of the CLK or EN source, where ngspice lengthened its
-  step across the shifter's switching; each 10 ns edge is now typed as ten 1 ns segments
-  (doc/notes/transient-convergence.md). The start-up deck's supply ramp still stops at
-  slow_cold and fast_hot, while the clock generator's gates pass their thresholds with VDDC.
-- The shifters are cross-coupled and draw no static current; idd fell from 102.85 µA to
-  101.68 µA at tt.
-- The block testbench drives `lq_filter` with ideal phases with 10 ns edges
-  (`benches/filter_step.sp`). Its fs/fo is 12.356 to 12.369 at tt against 12.366 for the macro
-  with the real phases, so the phase edges move fs/fo by about 0.01 at tt; at fast_hot the block
-  bench reads 12.322 and the macro 12.376. The gain error of `lq_top` at fs/12.5 is +0.008 dB at
-  tt and −0.017 dB at fast_hot.
-- At the end of init the share leaves TC at mid-rail for one cycle at fast_hot, and the Schmitt
-  trigger then draws 26 µA from VDDC (doc/notes/clock-path.md). This is why the start-up row's
-  enable figure at fast_hot reads about 61 µs (scratch reading of the CI run's record; the row
-  has no value at that corner because the ramp case stopped).
-- With EN low and the sensor still driving ±1 µA, IIN has no path and sits on a junction below
-  VSS (doc/notes/parked-input.md).
-- `make sine300` (300 cycles of a ±1 µA, 1 kHz sine, all three corners side by side, run while
-  the CI run above shared the machine): tt 300 of 300 cycles (4335 s of CPU), fast_hot 300 of 300
-  (3917 s). At slow_cold the run reached its 90-minute limit without a stop after 4296 s of CPU,
-  so its cycle count is unknown; the target's summary printed 0 for every corner because its
-  parser expected spaces around `=`, which is fixed.
+- The lean clock generator (76 MOS, a shared two-stage delay, init from four latches ending on
+  the second CLK falling edge after EN) halved the macro's cost and ran the start-up ramp at
+  every corner on its own branch, but with the resized DC path and the parked hold the whole
+  macro stopped at slow_cold 94 to 96 ns after CLK edges, so the 161-MOS cell stays
+  (doc/notes/clock-path.md, doc/notes/lean-clkgen.md).
+- With the 161-MOS cell init ends on the first CLK falling edge after EN, before the grown J
+  gate lines settle, and the filter rings out from a kick of up to about 1.2 µA with its
+  slowest pole pair (0.87 a cycle). The step, gain and THD records therefore start 50 cycles
+  after the clock, and the trim bench's first read at 30 cycles fails its settling check in
+  every sample, so the offset rows are not measured (doc/notes/trim-first-read.md).
+- `make crossings` and `make sine300` were not run on the present cells.
 
 ## Getting started
 
@@ -114,7 +117,7 @@ and the sign-off command `signoff`, which this project does not contain and cann
 verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
-Set-up and the main simulation (the step response at the typical corner):
+Set-up and the main simulation (the step response at the typical corner, about an hour of CPU):
 
     python3 -m pip install numpy scipy pytest && make sim BENCH=step CORNER=tt
 
@@ -142,28 +145,24 @@ crossings of the ranges).
 
 ## CI time
 
-The whole macro costs about 14 s of CPU per 50 kHz clock period at tt with the project's
-settings (gear 2, reltol 1e-4, KLU), against about 1 s for the filter alone with ideal phases
-(idd deck, 640 µs from the parked operating point: 451 s at tt in a `signoff sim` run, 697 s in
-the CI run below, where eight decks shared the machine). With Sparse 1.3 slow_cold cost several
-times as much, all of it in the matrix factorisation (854 s against 77 s with KLU for the same
-120 µs, same time points). Each CLK edge costs about 350 accepted time points, set mostly by the
-clock generator's burst of gates; a cheaper variant is described in doc/notes/clock-path.md.
-Single cheaper settings (reltol 3e-4, trapezoidal, trtol 20) each save about a quarter, and
-pairs of them stop after the EN edge (doc/notes/transient-convergence.md).
+The whole macro costs about 10.5 s of CPU per 50 kHz clock period at tt with the project's
+settings (gear 2, reltol 1e-4, KLU) and the 161-MOS clock generator, against about 1.5 to 1.8 s
+for the filter alone with ideal phases. `make cost` runs both side by side for the same 20
+cycles and prints CPU seconds, accepted and rejected points a period and their ratio. The plan's
+budget is a ratio of 2. Each CLK edge costs a few hundred accepted time points, most of them in
+the clock generator's burst of gates and at the 1 ns corners of the CLK source
+(doc/notes/clock-path.md).
 
 | Run | Cycles | CPU time |
 |---|---|---|
-| idd, tt (whole macro, from the parked operating point) | 32 | 451 s |
-| step, one corner (two records at 50 and 25 kHz) | 2 × 111 | about 45 min each in the `.ci/run` at 97723a2 |
-| thd, one corner (two records of 131 cycles) | 2 × 131 | about 60 min each in the same run |
-| clock, one corner | 11.5 | 34 to 50 s |
-| `make sine300`, tt and fast_hot, beside the CI run | 300 | 4335 s and 3917 s |
-| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit e414050 | | 484 CPU-min (user, `/usr/bin/time`), 86 min wall |
-| `.ci/run` on a fresh clone, empty HOME, 8 cores, at commit 97723a2 (every deck but the start-up ramp runs through) | | 565 CPU-min (user, `/usr/bin/time`), 96 min wall |
+| `make cost` at b715f7e, lq_top / lq_filter alone, tt | 20 | 15.37 / 1.80 s a period, ratio 8.5 |
+| `make cost` with the lean clock generator (not taken), tt | 20 | 7.19 / 1.48 s a period, ratio 4.9 |
+| trim bench, one sample to its failed first read, tt | 30 | about 4 to 7 CPU-min |
+| idd deck at tt, 32 periods, in run B | 32 | 853 s of analysis (the machine shared by 16 processes) |
+| `.ci/run` on a fresh clone, empty HOME, 8 cores, at 7c3651c (lean generator; most slow_cold decks stopped early) | | 232 CPU-min (user, `/usr/bin/time`), 35 min wall |
 
-The run at 97723a2 is over the 4 CPU-hour budget (`ci_time` in `signoff/pending`). The step and
-THD decks at three corners take about 315 of its 565 CPU-minutes. The 16 trim samples are cut
-off after 1 minute each, because a sample costs some 50 CPU-minutes at this cost a cycle; the
-offset rows need reads an order of magnitude cheaper.
-
+A run of the present design needs about 730 CPU-minutes by the decks' own costs, against the
+4 CPU-hour budget (`ci_time` in `signoff/pending`): step, gain and THD about 2 × 131, 2 × 76 and
+2 × 151 periods a corner at 10 to 15 s a period, the 16 trim samples to their first read, and
+the devices bench. Sign-off runs decks and command benches side by side, so a deck can get
+about half a core, and the long decks' time limits are twice their CPU time.
