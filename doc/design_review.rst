@@ -234,7 +234,7 @@ to R30.
        shifter: 55 MOS with it, against 134. A 76-MOS clock generator (shared two-stage delay,
        steering pairs from one line each, init from four latches) cut the macro to 7.19 CPU-s a
        period against 1.48 s for the filter alone (``make cost``, ratio 4.9), but the macro with
-       it stopped at slow_cold, so it is kept on a branch and the 161-MOS cell stays
+       it stopped at slow_cold, so it stays in the history (8f723b8) and the 161-MOS cell stays
        (doc/notes/clock-path.md). Open.
      - ``make cost`` (README, CI time); the CI time of the fresh-clone run.
    * - R19

@@ -89,17 +89,17 @@ Figures of other runs, all schematic:
 |---|---|---|
 | cost a 50 kHz period at tt, `make cost` before this work | lq_top 15.37 CPU-s, lq_filter alone 1.80 s, ratio 8.5 (786 + 300 points a period against 249 + 51) | `make cost` at b715f7e, 161-MOS clock generator, old DAC |
 | the same with the lean clock generator (not taken) | lq_top 7.19 CPU-s, filter alone 1.48 s, ratio 4.9 (544 + 183 points a period) | `make cost` after the merge at 8f723b8 |
-| idd deck at tt, lean DAC and 161-MOS clock generator | 10.5 CPU-s a period against 12.1 s with the old DAC, side by side | `signoff sim` on the branch of the DAC work |
+| idd deck at tt, lean DAC and 161-MOS clock generator | 10.5 CPU-s a period against 12.1 s with the old DAC, side by side | `signoff sim` before the merge of the DAC work |
 | offset spread of lq_filter alone, 8 samples, 40 cycles, tt | σ 15.1 nA (mean −15.7 nA), against σ 162.8 nA before the resizing | `make offset-spread` |
 | offset budget, root sum of squares at IOUT | 21.0 nA against 25 nA (computed from the kit's mismatch coefficients) | `doc/offset_budget.py` |
-| trim DAC, LSB and 7→8 DNL | 10.016, 9.892 and 10.122 nA (tt, slow_cold, fast_hot), DNL within 0.0031 LSB, settled to 1 nA within 5.4 µs; 9.897 nA at tt with the resized bias lines | `trimdac` bench, on the branch of the DAC work and then at tt after the merge |
+| trim DAC, LSB and 7→8 DNL | 10.016, 9.892 and 10.122 nA (tt, slow_cold, fast_hot), DNL within 0.0031 LSB, settled to 1 nA within 5.4 µs; 9.897 nA at tt with the resized bias lines | `trimdac` bench before the merge of the DAC work, and at tt after it |
 | parked input with ±1 µA tone and DC, EN low | IIN 3.04 to 3.13 V (fast_hot), 2.22 to 2.31 V (slow_cold); input gates within 0.78 V | scratch parked decks, with the always-on 40 µm bleed of that time |
 
 What the runs show:
 
 - The lean clock generator (76 MOS, a shared two-stage delay, init from four latches ending on
   the second CLK falling edge after EN) halved the macro's cost and ran the start-up ramp at
-  every corner on its own branch, but with the resized DC path and the parked hold the whole
+  every corner before the other changes were merged (8f723b8), but with the resized DC path and the parked hold the whole
   macro stopped at slow_cold 94 to 96 ns after CLK edges, so the 161-MOS cell stays
   (doc/notes/clock-path.md, doc/notes/lean-clkgen.md).
 - With the 161-MOS cell init ends on the first CLK falling edge after EN, before the grown J

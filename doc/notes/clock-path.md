@@ -95,14 +95,14 @@ a 0.5 µm × 4 µm PMOS from VDDC to TC gated by INIT (not in the cell, no other
 run) shows TC at VDDC 0.3 µs after the share, no crowbar, VBN steady, every bias line within 1 %
 7.8 µs after EN, and INIT's peak at the share down to 3.34 V, still above the rating.
 
-## A lean generator, kept on the branch `clkgen`
+## A lean generator, in the history at 8f723b8
 
 A 76-MOS generator was built to cut the macro's cost: a shared delay of two stages (a narrow
 long-channel inverter into a 15 µm MIM square, read by an ordinary gate), steering pairs driven
 from one line each with make before break by drive strength, and init held by four latches that
 clear in turn on CLK high, low, high and low, so init ends on the second CLK falling edge after
-EN with no charge share. Its own figures are in doc/notes/lean-clkgen.md and in the branch's
-version of this note: on the clock bench non-overlap 72.9, 91.4 and 60.8 ns and overlap 3.89,
+EN with no charge share. Its own figures are in doc/notes/lean-clkgen.md and in this note as it stood at
+8f723b8 (the merge that brought the cell in, reverted at d7ceab4): on the clock bench non-overlap 72.9, 91.4 and 60.8 ns and overlap 3.89,
 3.03 and 4.65 ns (tt, slow_cold, fast_hot), and 7.4 against 12.4 CPU-s a period on the idd deck
 at tt.
 

@@ -1,6 +1,6 @@
 # Lean clock generator: failures on the way
 
-These notes are on the 76-MOS generator kept on the branch `clkgen`. It is not the cell in
+These notes are on the 76-MOS generator of commit 8f723b8 (reverted at d7ceab4). It is not the cell in
 `cells/`, because the whole macro with it stopped at slow_cold (doc/notes/clock-path.md).
 
 ## Steering pairs broke before they made
