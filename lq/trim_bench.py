@@ -129,7 +129,6 @@ class Reader:
     """Trim reads at the trim condition, all in one transient: code 0 first, then a code change a read."""
     transient: Transient
     high: float
-    code: int = 0
     cycle: int = 0
 
     def read(self, code):
@@ -141,7 +140,6 @@ class Reader:
             return settled_window(self.transient.samples(), "first read at code 0")
         changed = self.transient.reached
         self.transient.set_code(code, self.high)
-        self.code = code
         self.cycle += CODE_CHANGE_CYCLES
         self.transient.run_to(self.cycle)
         return settled_pair(self.transient.samples(after=changed), f"read at code {code:+d}")
