@@ -7,14 +7,14 @@
 set wr_singlescale
 set wr_vecnames
 
-* 50 cycles to settle from the enable edge, the step in cycle 50, 80 cycles after it. The filter
+* 30 cycles to settle from the enable edge, the step in cycle 30, 80 cycles after it. The filter
 * rings out from the kick that init leaves (doc/notes/trim-first-read.md); with the step in cycle 15
 * the ring was still in the baseline and the impulse response, and fs/fo read 12.56 to 12.60.
 let fsv = 50e3
 let period = 1/fsv
-let tstepv = 20e-6 + 50.25*period
-let tstop = 20e-6 + 131*period
-let first = 20e-6 + 45.95*period + 5e-9
+let tstepv = 20e-6 + 30.25*period
+let tstop = 20e-6 + 111*period
+let first = 20e-6 + 25.95*period + 5e-9
 alterparam fs = $&fsv
 alterparam tstep = $&tstepv
 reset
@@ -28,9 +28,9 @@ echo amplitude = 1e-6 >> step50.info
 
 let fsv = 25e3
 let period = 1/fsv
-let tstepv = 20e-6 + 50.25*period
-let tstop = 20e-6 + 131*period
-let first = 20e-6 + 45.95*period + 5e-9
+let tstepv = 20e-6 + 30.25*period
+let tstop = 20e-6 + 111*period
+let first = 20e-6 + 25.95*period + 5e-9
 alterparam fs = $&fsv
 alterparam tstep = $&tstepv
 reset

@@ -14,6 +14,7 @@ from lq import measure, ngspice
 MACRO = "xtop"
 SIGNAL_PATH = "xtop.xf"
 PHASE_NETS = frozenset(f"xtop.{name}" for name in ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"))
+ENABLE_NET = "xtop.enh"
 GROUND = "0"
 CLOCK = "clk"
 SUPPLY = "vdda"
@@ -154,9 +155,12 @@ def excursion(nodes, record):
 
 
 def in_saturation(devices):
-    """Signal-path devices meant to be in saturation: all but those gated by a clock phase (switches, dummies)."""
+    """Signal-path devices meant to be in saturation: all but switches and dummies on a clock phase or the enable.
+
+    The parking switch that holds IIN at VDDC while EN is low is off whenever the filter runs.
+    """
     return [device for device in devices
-            if device.name.startswith(SIGNAL_PATH + ".") and device.gate not in PHASE_NETS]
+            if device.name.startswith(SIGNAL_PATH + ".") and device.gate not in PHASE_NETS | {ENABLE_NET}]
 
 
 @dataclasses.dataclass(frozen=True)

@@ -12,6 +12,10 @@ NAME.info, `name = number` lines that the deck echoes:
                before is n = 0, the first that the step can reach)
     f          gain and thd: tone frequency (Hz), a whole number of periods in the record
 
+THD counts harmonics 2 to THD_HARMONICS. A record of one tone period (50 samples at 1 kHz and
+fs = 50 kHz) then leaves the fit 29 degrees of freedom for its residual check; taking every
+harmonic up to Nyquist would leave none.
+
 The bench takes every record whose name starts with its own (step50, step25). A gain record prints
 gain_fsR_db and err_fsR_db with R = fs/f written with p for the point (fs12p5), and a thd record NAME
 prints NAME_dbc. A deck writes a record in its .control section, with fs made visible there by
@@ -37,6 +41,7 @@ COLUMNS = ["time", "v(iout)", "v(vmid)", "v(clk)"]
 NEEDS = {"step": ("fs", "first", "count", "amplitude", "before"),
          "gain": ("fs", "first", "count", "amplitude", "f"),
          "thd": ("fs", "first", "count", "amplitude", "f")}
+THD_HARMONICS = 10
 
 
 class PostError(Exception):
@@ -144,7 +149,7 @@ def thd_figures(folder):
     for name in records(folder, "thd"):
         info, values = sampled_current(folder, name, "thd")
         lines.append(f"{name}: fs {info['fs']:g} Hz, f {info['f']:g} Hz, {info['amplitude'] * 1e6:g} uA peak")
-        lines.append((f"{name}_dbc", measure.thd_dbc(values, info["f"] / info["fs"])))
+        lines.append((f"{name}_dbc", measure.thd_dbc(values, info["f"] / info["fs"], THD_HARMONICS)))
     return lines
 
 

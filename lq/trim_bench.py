@@ -32,7 +32,7 @@ SUPPLY_RAMP = 10e-6
 WINDOW = 4
 WINDOW_GAP = 8
 SETTLED_NA = 1.0
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 40
 READS_AT_TRIM = 1 + 1 + trim.EXTRA_READS + 1
 
 STOP_LINE = re.compile(r"^\s*(\d+)\s+stop\b")

@@ -58,6 +58,7 @@ def test_switches_and_dummies_are_left_out_of_the_headroom_set():
     devices = [mos("xtop.xf.xd1.xm1", "a", "g", "vdda", "pmos"),
                mos("xtop.xf.xd1.xs1", "g", "xtop.p2b", "a", "pmos"),
                mos("xtop.xf.xd1.xs1d", "g", "xtop.p2", "g", "pmos"),
+               mos("xtop.xf.xib.xpk", "xtop.iin", "xtop.enh", "xtop.vddc", "pmos"),
                mos("xtop.xck.xm001", "enb", "en", "0")]
     assert [device.name for device in devices_bench.in_saturation(devices)] == ["xtop.xf.xd1.xm1"]
 

@@ -113,6 +113,15 @@ def test_thd_records_are_named_after_their_files(tmp_path, capsys, monkeypatch):
     assert found["thd_full_dbc"] == [pytest.approx(-46.02, abs=0.01)]
 
 
+def test_thd_of_one_tone_period_counts_harmonics_to_the_tenth(tmp_path, capsys, monkeypatch):
+    tone = records.tone(50, 0.02, 0.5e-6, 0.4, harmonics=[(2, 0.006), (10, 0.008), (11, 0.5)])
+    records.write(tmp_path, "thd", tone, 50e3, {"f": 1e3, "amplitude": 0.5e-6})
+    assert "fit" in failure(capsys, monkeypatch, tmp_path, "thd")
+    tone = records.tone(50, 0.02, 0.5e-6, 0.4, harmonics=[(2, 0.006), (10, 0.008)])
+    records.write(tmp_path, "thd", tone, 50e3, {"f": 1e3, "amplitude": 0.5e-6})
+    assert figures(capsys, monkeypatch, tmp_path, "thd")["thd_dbc"] == [pytest.approx(-40.0, abs=0.01)]
+
+
 # Missing and garbled input
 
 def write_step(folder):
