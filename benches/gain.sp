@@ -1,4 +1,4 @@
-* gain: one +-0.5 uA tone a run at fs/12.5 and fs/6.25, fs = 50 kHz, 25 samples after 50 cycles
+* gain: one +-0.5 uA tone a run at fs/12.5 and fs/6.25, fs = 50 kHz, 25 samples after 40 cycles
 .include fixture.sp
 .param iin_amp=0.5u
 .save v(iout) v(vmid) v(clk)
@@ -6,10 +6,12 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* The tone's onset and the kick at the end of init ring out at about 0.87 a cycle. On one fast_hot
+* run of the whole macro (schematic) the fits from cycle 40 and from cycle 50 agreed within 0.005 dB.
 let fsv = 50e3
 let period = 1/fsv
-let first = 20e-6 + 50.95*period + 5e-9
-let tstop = 20e-6 + 76*period
+let first = 20e-6 + 40.95*period + 5e-9
+let tstop = 20e-6 + 66*period
 alterparam fs = $&fsv
 
 * fs/12.5: two periods in the record
