@@ -293,8 +293,11 @@ to R30.
      - Signal-path devices under 50 nA leave the headroom set silently, so a memory that cuts
        off at −1 µA passes.
      - medium
-     - Own row ``devices_off``, at most 0, at slow_cold and fast_hot.
-     - ``devices`` (row ``devices_off``).
+     - Own row ``devices_off``, at most 0, at slow_cold and fast_hot. Switches and dummies on a
+       clock phase or on the shifted EN are left out of the count: the one device it found in
+       every state at both corners was the parking switch that holds IIN at VDDC while EN is
+       low (headroom stage run alone on the macro, slow_cold and fast_hot, schematic).
+     - ``devices`` (row ``devices_off``); ``tests/test_devices_bench.py``.
    * - R26
      - With PMOS DC-path devices of 200 µm² and J sinks of 500 µm² the offset budget still misses
        (sec1's D1 copier pair alone 18 nA at IOUT, 32 nA in all against 25 nA).
@@ -336,8 +339,10 @@ to R30.
        few samples for fs/fo.
      - high
      - Checks as R24 gives them; held reads 30 cycles after VDDA steps to 3.6 V inside the run.
-       The step, gain and THD records start 50 cycles after the clock: the filter rings out from
-       the kick that init leaves (about 1.2 µA at slow_cold with the 161-MOS clock generator),
-       and with the step in cycle 15 fs/fo read 12.56 to 12.60 (fresh-clone run at 7c3651c). The THD record stays two tone periods (100 samples), because its fit takes every
-       harmonic up to Nyquist and one period gives as many terms as samples.
+       The filter rings out at about 0.87 a cycle from the kick that init leaves and from a
+       tone's onset; with the step in cycle 15 fs/fo read 12.56 to 12.60 (fresh-clone run at
+       7c3651c). The step lands in cycle 30, the gain records start at cycle 40 (fits from cycle
+       40 and 50 agreed within 0.005 dB on a fast_hot run) and the THD records at cycle 50. The
+       THD record is one tone period (50 samples) and counts harmonics 2 to 10, which leaves its
+       fit 29 degrees of freedom for the residual check.
      - ``tests/test_trim_bench.py`` (read times); the CI time table in the README.
