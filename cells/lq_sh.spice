@@ -8,7 +8,8 @@ XM1 N1 G1 VDDA VDDA sg13_hv_pmos w=14.9u l=11.2u ad=5.07p as=5.07p pd=30.5u ps=3
 XM2 A VBPC N1 VDDA sg13_hv_pmos w=14.9u l=1u ad=5.07p as=5.07p pd=30.5u ps=30.5u
 XS1 G1 P2B A VDDA sg13_hv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS1D G1 P2 G1 VDDA sg13_hv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XJ1 NJ1 VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the memory's sink is the copier's device, since in init both memories are diodes on A
+XJ1 NJ1 VBN VSS VSS sg13_hv_nmos w=7u l=70u ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XK1 A VBNC NJ1 VSS sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input steering: memory in phase 2, dump otherwise
