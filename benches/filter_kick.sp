@@ -7,7 +7,10 @@
 
 .param fs=50k vc={vdd-0.6}
 .param T={1/fs}
+
+* edges, and the gap from each line to the next, as in filter_step
 .param edge=10n
+.param gap=0.1u
 
 * running phases start from the CLK rising edge at t0; init ends on the falling edge at trel
 .param t0={T}
@@ -15,12 +18,12 @@
 
 * end of the init level of each line, taken back over one edge: gate switch 1, pair 1's node leg,
 * gate switch 2, pair 2's node leg. A line whose end falls on its first running edge goes on
-* seamlessly. The defaults are the lean generator's: P2 and pair 2 let go with P1, and both come
-* back at the start of phase 2.
-.param end1={t0+0.1u}
-.param end1d={t0+0.2u}
-.param end2={trel-0.1u}
-.param end2d={trel-0.1u}
+* seamlessly. The defaults are the lean generator's: P2 and pair 2 let go as P1 opens, and both
+* come back at the start of phase 2.
+.param end1={t0+gap}
+.param end1d={t0+2*gap}
+.param end2={trel-gap+10n}
+.param end2d={trel-gap+10n}
 
 VDDA VDDA 0 {vdd}
 VMID VMID 0 {vdd/2}
@@ -35,10 +38,11 @@ VBPM VBPM 0 {vdd-1.4}
 VDDC VDDC 0 {vc}
 
 * running phases as in filter_step, one period later
-VR1 R1 0 pulse(0 {vc} {t0+0.1u} {edge} {edge} {T/2-0.2u} {T})
-VR1D R1D 0 pulse(0 {vc} {t0+0.2u} {edge} {edge} {T/2-0.2u} {T})
-VR2 R2 0 pulse(0 {vc} {t0+T/2+0.1u} {edge} {edge} {T/2-0.2u} {T})
-VR2D R2D 0 pulse(0 {vc} {t0+T/2+0.2u} {edge} {edge} {T/2-0.2u} {T})
+.param width={T/2-2*gap-edge+10n}
+VR1 R1 0 pulse(0 {vc} {t0+gap} {edge} {edge} {width} {T})
+VR1D R1D 0 pulse(0 {vc} {t0+2*gap} {edge} {edge} {width} {T})
+VR2 R2 0 pulse(0 {vc} {t0+T/2+gap} {edge} {edge} {width} {T})
+VR2D R2D 0 pulse(0 {vc} {t0+T/2+2*gap} {edge} {edge} {width} {T})
 
 * init: every gate switch closed and every pair on its node leg
 VI1 P1 R1 pwl(0 {vc} {end1} {vc} {end1+edge} 0)
@@ -81,13 +85,15 @@ if tend < tstop - 1e-9
 end
 wrdata kick.txt v(iout) v(vmid) v(xf.xsh.g1) v(xf.xsh.g5) v(xf.xob.g) v(xf.xb1.xd1.g1) v(xf.xb1.xd1.g5) v(xf.xb1.xd2.g1) v(xf.xb1.xd2.g5) v(xf.xb2.xd1.g1) v(xf.xb2.xd1.g5) v(xf.xb2.xd2.g1) v(xf.xb2.xd2.g5)
 
-* output read 0.45 T after each CLK falling edge; read 0 is in the phase 2 that init ends into
+* output read 0.45 T after each CLK falling edge from 1.5 T on
 let reads = vector(61)
 let index = 0
 while index < 61
   let at = release + (index + 0.45)*period
   meas tran vread find v(iout) at=$&at
   let reads[index] = (vread - v(vmid)[0])/400e3*1e9
+  let value = reads[index]
+  echo "read $&index $&value nA"
   let index = index + 1
 end
 let final = mean(reads[53,60])
@@ -97,7 +103,6 @@ let kick_na = vecmax(deviation)
 let early = mean(reads[17,20])
 let late = mean(reads[25,28])
 let window_spread_na = late - early
-print reads
 echo "final_na = $&final"
 echo "kick_na = $&kick_na"
 echo "window_spread_na = $&window_spread_na"

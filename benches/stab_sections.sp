@@ -4,13 +4,13 @@
 
 * YR is lq_coef's Y port (the reader and every mirror on y), Y keeps x and D1's output
 .subckt stab_biquad1 VDDA VSS Y YR S1 S2 NY NS1 NS2 VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B
-XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.5 copier_l=18 sink_l=100
+XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.5 copier_l=18 sink_l=100 memory_l=18
 XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2
 XC VDDA VSS YR S1 S2 NY NS1 NS2 VBN VBNC VBPM lq_coef1
 .ends stab_biquad1
 
 .subckt stab_biquad2 VDDA VSS Y YR S1 S2 OUT VBN VBNC VBPC VBPM P1 P1B P1D P1DB P2 P2B
-XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2 copier_l=18 sink_l=100
+XD1 VDDA VSS S1 Y VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=2 copier_l=18 sink_l=100 memory_l=18
 XD2 VDDA VSS S2 S1 VBN VBNC VBPC P1 P1B P1D P1DB P2 P2B lq_diff bias_ua=3.4
 XC VDDA VSS YR S1 S2 OUT VBN VBNC VBPM lq_coef2
 .ends stab_biquad2

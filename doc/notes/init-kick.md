@@ -1,0 +1,146 @@
+# The kick at the end of init
+
+At enable the clock generator holds an init phase: every gate switch is closed and every steering
+pair is on its node leg. Each differentiator's memory M1 and its copier M5 (and the S/H's pair)
+are then both diodes on the same node, and the filter is a continuous network. When init ends,
+the memories start from that network's currents, and any difference from the currents of the
+running filter is a kick that the filter rings out at its high-Q pole pair (sec2, a period of
+about 14 cycles, 0.87 a cycle). The trim bench's first read, 30 cycles after the clock starts,
+must agree within 1 nA with the window 8 cycles earlier, so the kick has to be small: about
+30 nA at IOUT or below.
+
+## The bench
+
+`benches/filter_kick.sp` is a design aid that no row reads. It runs `lq_filter` alone with the
+ideal phases and bias lines of `filter_step`, at zero input, from an init phase that starts at
+t = 0 and ends on the CLK falling edge at 1.5 T (the second after the clock starts), then 61
+cycles at 50 kHz. It reads IOUT 0.45 T after each CLK falling edge and prints:
+
+| figure | meaning |
+|---|---|
+| `final_na` | mean of reads 53 to 60 after init |
+| `kick_na` | largest deviation of a read from `final_na` |
+| `window_spread_na` | mean of reads 25 to 28 less the mean of reads 17 to 20 (read 28 falls where the trim bench reads first) |
+
+The parameters `end1`, `end1d`, `end2` and `end2d` set when gate switch 1, pair 1, gate switch 2
+and pair 2 leave their init level, and `edge` and `gap` set the edges and the spacing of the lines.
+The bench is not in the sign-off configuration, so the runs below were made by hand: the header of
+a `signoff sim` run (the kit's libraries at tt, or tt with mismatch and `.option seed=N` for
+sample N) in front of the deck, with `ngspice -b`. A run costs 77 to 109 CPU-s for 62.5 periods,
+about 1.5 CPU-s a period. Every figure here is from this bench at tt, 3.3 V, 27 °C, on the
+schematic.
+
+## What was seen
+
+With the cells as they were (81d3494) and the end of init that the lean generator was taken to
+give (gate switch 2 and pair 2 let go as gate switch 1 opens, and come back one delay later), the
+kick was 152.0 nA with nominal devices and 151.8 nA in mismatch sample 1, and the windows were
+8.5 nA apart in both. This matches the whole-macro run in "The trim bench's first read is not
+settled after 30 cycles" (Cause).
+
+The gate voltage of each memory at the end of init, against its value at the same point of the
+cycle (late phase 1) after 60 cycles, nominal devices:
+
+| memory | 81d3494 cells, mV | present cells, mV |
+|---|---|---|
+| S/H M1 | −9.0 | −0.75 |
+| S/H copier | +9.0 | +1.23 |
+| sec1 D1 M1 | −10.5 | −0.61 |
+| sec1 D1 copier | −0.2 | −0.23 |
+| sec1 D2 M1 | +4.8 | −0.06 |
+| sec1 D2 copier | +3.9 | +0.38 |
+| sec2 D1 M1 | −5.2 | +0.47 |
+| sec2 D1 copier | +6.0 | +0.20 |
+| sec2 D2 M1 | +2.6 | +0.32 |
+| sec2 D2 copier | +1.4 | −0.28 |
+| output buffer copier | +1.6 | 0.00 |
+
+At g_m/I of about 7 V⁻¹, 10 mV on the 3.5 µA memory of sec1 D1 is about 250 nA.
+
+## Cause
+
+In init M1 and M5 share the node's current, and the sinks J1 and J5 under them, by their V_GS.
+Running, at DC, M1 carries J1 plus the node current and M5 carries exactly J5. The two states
+agree only if M1 matches M5 and J1 matches J5, and neither did:
+
+- J1 was one 10 µm device, J5 two units of 20 to 100 µm with the same W/L. At the same VBN the
+  long sinks carry more. In a scratch DC operating point at tt (cascoded sinks at 2.4 V, VBN from
+  the bench's replica), a 3.5 µm × 10 µm sink gives 3.47 µA and
+  two 17.5 µm × 100 µm units 3.71 µA, and at 2 µA the figures are 1.92 and 2.09 µA. In the
+  S/H, J1 was 1 µm × 10 µm under a 7 µm × 70 µm J5.
+- M1 was 11.2 µm long in every differentiator. At equal current it needs 1.1 mV more V_GS than
+  the 18 µm copier units of the D1s, and 1.6 mV less than the 8 µm ones of the D2s.
+
+So each memory left init up to about 10 mV of gate voltage, some 7 % of its bias current, away
+from its running value, and the filter rang out from those errors once released.
+
+## Fix
+
+- Every memory sink is made of the copier sinks' devices: in `lq_diff` J1 is two units of J5's
+  geometry (one device more a differentiator), and in `lq_sh` J1 is the 7 µm × 70 µm device of J5.
+- `lq_diff` has a parameter `memory_l` for M1's length, at the same W/L. The D1s of both sections
+  use 18 µm, their copier length. The D2s keep 11.2 µm. At 8 µm like their copiers their memory
+  gate area would halve, which doubles the charge-injection error, and the run with it
+  (nominal 15.4 nA against 19.6, sample 1 33.2 against 30.9 nA) showed no gain where it matters.
+
+J1 is not on the DC path, since the memory's own error cancels in the copier, and M1's longer
+channel only lowers its charge-injection error. The area grows: J1 of sec1 D1 is 3,500 µm² in place of
+35 µm², that of sec2 D1 2,000 µm², and M1 of sec1 D1 1,510 µm² in place of 585 µm².
+
+Kick at IOUT with the fix, same end of init:
+
+| run | kick, nA | window spread, nA | final, nA |
+|---|---|---|---|
+| nominal, 81d3494 cells | 152.0 | −8.54 | −5.71 |
+| nominal, J1 alone | 30.4 | −1.04 | −5.86 |
+| nominal, J1 and the D1 memories | 19.6 | −2.05 | −7.15 |
+| sample 1, 81d3494 cells | 151.8 | −8.50 | −60.80 |
+| sample 1, J1 alone | 40.2 | −2.71 | −41.30 |
+| sample 1, J1 and the D1 memories | 30.9 | −0.95 | −42.91 |
+| sample 2, J1 and the D1 memories | 32.7 | −1.87 | −18.71 |
+| sample 3, J1 and the D1 memories | 22.7 | −0.89 | 19.11 |
+
+The cells change the order of the mismatch draws, so a sample number names a different draw on
+each cell version.
+
+## End of init
+
+Other ends of init, with ideal phases on the present cells (nominal devices unless named). In
+each, gate switch 1 opens as at the end of a normal phase 1 and pair 1 goes to the dump one gap
+(100 ns) later, unless the row says otherwise.
+
+| end of init | kick, nA | window spread, nA |
+|---|---|---|
+| gate switch 2 and pair 2 let go as gate switch 1 opens, back one gap later | 19.6 | −2.05 |
+| gate switch 2 kept closed, pair 2 to the dump as gate switch 1 opens, back at phase 2 | 13.5 | −0.54 |
+| gate switch 2 kept closed and pair 2 kept on its node leg | 12.8 | −0.02 |
+| the same, sample 1 / 2 / 3 | 29.5 / 28.6 / 16.3 | −1.90 / −2.10 / −1.00 |
+| the same, pair 1 to the dump together with gate switch 1 | 15.6 | −0.45 |
+| init ending into phase 1 on a CLK rising edge (gate switch 2 opens, pair 2 to the dump) | 12.7 | −0.17 |
+| gate switch 2 and pair 2 kept, 81d3494 cells | 144.9 | −8.14 |
+
+Opening gate switch 2 together with gate switch 1 costs about 7 nA: M1's switch injects its charge
+while the copier is still tracking, and the copier keeps that error when M1 samples again. The
+end of init to build is therefore: on the CLK falling edge that ends init, gate switch 1 opens;
+one delay later pair 1 goes to the dump; gate switch 2 stays closed and pair 2 stays on its node
+leg throughout, so P2, P2B, P2D and P2DB never move and phase 2 simply continues.
+
+An attempt to take charge injection out with slow ideal edges (1 µs edges 1.2 µs apart) stopped
+("timestep too small") at 31.4 µs, 51.5 µs and, on the 81d3494 cells, 643 µs, each while gate
+switch 2 was closing.
+
+## What is left
+
+The kick that remains follows the offset. The init network is the filter with every z⁻¹ set to
+1/2: the S/H passes half its input, and each differentiator gives −1/2 of its node current.
+Its DC gain is 0.5 × 0.200 × 0.273 = 0.027 (sec1 and sec2 at D = −1/2), so an offset that
+enters ahead of the S/H hardly reaches IOUT during init, and IOUT steps to its offset when init
+ends. In sample 1 IOUT reads −14.6 nA at the end of init and settles at −42.9 nA. At nominal the
+two agree within 1 nA and the 13 to 20 nA that remain come from the memories' own differences
+(the D2s' memory length, charge injection). An init without this part would need a network with
+the running filter's DC gain: copiers off their nodes at exactly J5 and a transparent S/H, which
+the present switches cannot give.
+
+The reads after cycle 40 also wander by 1 to 2 nA peak to peak in every run (final values of the
+same cells and devices under four ends of init span −5.3 to −7.2 nA), so a window spread read
+from this bench carries about ±1 nA of that.
