@@ -119,15 +119,52 @@ each, gate switch 1 opens as at the end of a normal phase 1 and pair 1 goes to t
 | init ending into phase 1 on a CLK rising edge (gate switch 2 opens, pair 2 to the dump) | 12.7 | −0.17 |
 | gate switch 2 and pair 2 kept, 81d3494 cells | 144.9 | −8.14 |
 
-Opening gate switch 2 together with gate switch 1 costs about 7 nA: M1's switch injects its charge
-while the copier is still tracking, and the copier keeps that error when M1 samples again. The
-end of init to build is therefore: on the CLK falling edge that ends init, gate switch 1 opens;
-one delay later pair 1 goes to the dump; gate switch 2 stays closed and pair 2 stays on its node
-leg throughout, so P2, P2B, P2D and P2DB never move and phase 2 simply continues.
+Opening gate switch 2 together with gate switch 1 costs about 6 nA (19.6 against 13.5 nA with
+only that changed). The likely reason is that M1's switch injects its charge while the copier is
+still tracking, and the copier keeps that error when M1 samples again. The lean generator does not
+do this: in the whole-macro runs below, INIT falls 7 ns after CLK's falling edge crosses
+mid-level, P1 1 ns later and P1D 5 ns after P1, while P2 and P2D never move, which is the row with pair 1 moving together
+with gate switch 1. The end of init to build is: on the CLK falling edge that ends init, gate
+switch 1 opens; one delay later pair 1 goes to the dump; gate switch 2 stays closed and pair 2
+stays on its node leg throughout, so P2, P2B, P2D and P2DB never move and phase 2 simply
+continues. It gains about 3 nA on the lean generator's.
 
-An attempt to take charge injection out with slow ideal edges (1 µs edges 1.2 µs apart) stopped
-("timestep too small") at 31.4 µs, 51.5 µs and, on the 81d3494 cells, 643 µs, each while gate
-switch 2 was closing.
+An attempt to take charge injection out with slow ideal edges (1 µs edges 1.2 µs apart, and
+300 ns edges 0.4 µs apart) stopped ("timestep too small") at 31.4 µs, 51.5 µs and 300.9 µs, and
+on the 81d3494 cells at 643 µs, each while a gate switch or pair 1 was moving. We did not look
+into these stops, which come from the ideal slow edges, so charge injection was not separated.
+
+## The bias lines at the end of init
+
+The bench above has ideal bias lines. In the macro, VBN is still settling when init ends, and
+the new memory sinks slow it down: they add about 6,100 µm² of gate to the line (by our count of
+the NMOS gates on VBN in the filter and the trim DAC, about 23,000 µm² before and 29,000 µm² now),
+which lq_bias charges with 4 µA.
+
+| run (tt, nominal, EN at 10 µs, zero input) | init ends | VBN short of final | kick, nA | window spread, nA |
+|---|---|---|---|---|
+| whole macro, lean generator, 81d3494 cells | 50 µs | – | 164.8 | −9.65 |
+| whole macro, lean generator, present cells | 50 µs | – | 63.0 | −3.69 |
+| filter with lq_bias, lq_drvrail and the EN shifter, 81d3494 cells | 50 µs | 0.44 mV | 171.5 | −8.19 |
+| the same, present cells | 50 µs | 2.54 mV | 69.9 | −5.05 |
+| the same, present cells | 70 µs | 0.074 mV | 18.2 | −0.05 |
+| whole macro, lean generator, present cells, clock from 40 µs | 70 µs | – | 16.2 | −0.79 |
+| the same, mismatch sample 1 | 70 µs | – | 43.9 | −1.90 |
+
+The whole-macro runs use the lean generator of 8f723b8 (the cell is not in `cells/`) and the
+fixture with its typed clock, with the first rising edge at 20 µs (init ends on the falling edge
+at 50 µs) or at 40 µs (init ends at 70 µs), and 62 cycles after init. They cost 479 to 567 CPU-s,
+about 8 CPU-s a period. The filter runs with the
+bias path are a scratch variant of the bench (phase lines scaled by the drive rail as in
+`bias_startup`, backward Euler as there), the lean generator's end of init, 183 to 209 CPU-s.
+The VBN tail has a time constant of about 4.6 µs on the old cells and 5.8 µs on the present
+ones. At 50 kHz the lean generator's latch chain ends init 20 to 40 µs after EN, depending on
+where EN falls in the clock cycle, and the trim bench's timing gives 40 µs. So the present cells need either init
+to end about 60 µs after EN (two more flip-flops in the init chain, so that init lasts 3 to 4
+periods at 50 kHz) or VBN driven with more current in lq_bias. Neither is in these cells. With
+init ending 60 µs after EN the whole macro's nominal kick (16.2 nA) is that of the filter alone,
+and mismatch sample 1 is left with the part that follows the offset (below): IOUT reads 30.3 nA
+at the end of init and settles at 16.6 nA, and the windows are 1.9 nA apart.
 
 ## What is left
 
@@ -141,6 +178,10 @@ two agree within 1 nA and the 13 to 20 nA that remain come from the memories' ow
 the running filter's DC gain: copiers off their nodes at exactly J5 and a transparent S/H, which
 the present switches cannot give.
 
-The reads after cycle 40 also wander by 1 to 2 nA peak to peak in every run (final values of the
-same cells and devices under four ends of init span −5.3 to −7.2 nA), so a window spread read
-from this bench carries about ±1 nA of that.
+The reads after cycle 40 of the kick bench also wander by 1 to 2 nA peak to peak in every run
+(final values of the same cells and devices under four ends of init span −5.3 to −7.2 nA), and
+reltol 1e-5 did not change that (12.8 nA kick, reads 36 to 60 within 1.2 nA). The whole-macro
+runs, with the fixture's typed clock, hold reads 35 to 61 within 0.6 nA (0.2 nA on the present
+cells), so the wander likely
+comes from the bench's `pulse()` phases. A window spread read from the kick bench carries about
+±1 nA of it.

@@ -37,3 +37,16 @@ generator's kick, and about 65 with the present one's.
 The longer read makes a sample about 270 periods, some 36 CPU-minutes at 8 s a period, which the
 CI budget cannot carry for 16 samples, so the bench keeps the 30 cycles of the plan and the
 offset rows stay open.
+
+## Since then
+
+"The kick at the end of init" traces the kick to the filter cells: in init each memory and its
+copier are diodes on one node, and with a short memory sink and memories of another length than
+their copiers they shared that node's current unlike the running filter. With the memory sinks made of the
+copier sinks' units and the D1 memories at the copier length, a whole-macro run like the one
+above (lean generator, tt, nominal devices, zero input, schematic) gives a kick of 63.0 nA and windows
+3.7 nA apart, against 164.8 nA and 9.7 nA before. Most of what is left comes from VBN, which the
+larger memory sinks load and which is still 2.5 mV short of its final value when init ends 40 µs
+after EN. With the clock started 20 µs later, so that init ends 60 µs after EN, the nominal kick
+is 16.2 nA and the windows agree within 0.8 nA, but mismatch sample 1 still has them 1.9 nA
+apart, from a kick of 43.9 nA that follows the offset. The trim bench itself was not rerun.
