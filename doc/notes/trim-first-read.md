@@ -48,5 +48,5 @@ above (lean generator, tt, nominal devices, zero input, schematic) gives a kick 
 3.7 nA apart, against 164.8 nA and 9.7 nA before. Most of what is left comes from VBN, which the
 larger memory sinks load and which is still 2.5 mV short of its final value when init ends 40 µs
 after EN. With the clock started 20 µs later, so that init ends 60 µs after EN, the nominal kick
-is 16.2 nA and the windows agree within 0.8 nA, but mismatch sample 1 still has them 1.9 nA
-apart, from a kick of 43.9 nA that follows the offset. The trim bench itself was not rerun.
+is 16.2 nA and the windows agree within 0.8 nA. Of three mismatch samples run so, two agree
+within 0.9 nA and sample 1 has them 1.9 nA apart, from a kick of 43.9 nA that follows the offset. The trim bench itself was not rerun.
