@@ -18,8 +18,8 @@
 
 * end of the init level of each line, taken back over one edge: gate switch 1, pair 1's node leg,
 * gate switch 2, pair 2's node leg. A line whose end falls on its first running edge goes on
-* seamlessly. The defaults are the lean generator's: P2 and pair 2 let go as P1 opens, and both
-* come back at the start of phase 2.
+* seamlessly. By default gate switch 2 and pair 2 let go as gate switch 1 opens, and both come
+* back at the start of phase 2.
 .param end1={t0+gap}
 .param end1d={t0+2*gap}
 .param end2={trel-gap+10n}

@@ -160,10 +160,13 @@ on the present ones. At 50 kHz the lean generator's latch chain ends init 20 to 
 depending on where EN falls in the clock cycle, and the trim bench's timing gives 40 µs. So the
 present cells need either init to end about 60 µs after EN (two more flip-flops in the init chain,
 so that init lasts 3 to 4 periods at 50 kHz) or VBN driven with more current in lq_bias. Neither is
-in these cells. With init ending 60 µs after EN the whole macro's nominal kick (16.2 nA) is that of
-the filter alone, and in mismatch samples the part that follows the offset (below) is left: the
-windows agree within 1 nA in samples 2 and 3 but are 1.9 nA apart in sample 1, where IOUT reads 30.3
-nA at the end of init and settles at 16.6 nA.
+in these cells. A memory sink of the old size made 7.9 % wider would match J5 at tt without the
+extra load, but the current of a 100 µm sink against a 10 µm one of the same W/L moves from 1.074 to
+1.086 over ss, tt and ff at −40, 27 and 85 °C (scratch operating points), about ±10 nA at the memory
+of sec1 D1, so we kept the matched devices. With init ending 60 µs after EN the whole macro's
+nominal kick (16.2 nA) is that of the filter alone, and in mismatch samples the part that follows
+the offset (below) is left: the windows agree within 1 nA in samples 2 and 3 but are 1.9 nA apart in
+sample 1, where IOUT reads 30.3 nA at the end of init and settles at 16.6 nA.
 
 ## Filter rows and the bias start-up
 
@@ -184,8 +187,9 @@ with the old filter cells put in by hand (`filterstep` at 81d3494 itself). The o
 within what 8 samples resolve, as expected, since neither J1 nor M1 is on the DC path and the draws
 differ between the cell versions. The bias start-up is the cost of the larger memory sinks on VBN:
 6.3 µs more at tt, still within the 50 µs of the `bias_startup` row there, but the whole macro's
-`startup` row from EN was already 40.6 µs at tt and 53.0 µs at fast_hot with the cells before, and
-it will lose about as much. Neither `startup` nor any other corner was run.
+`startup` row from EN was already 40.6 µs at tt and 53.0 µs at fast_hot with the cells before
+(lattice-quarter, Results, run B), and it is likely to lose about as much. Neither `startup` nor any
+other corner was run.
 
 ## What is left
 
