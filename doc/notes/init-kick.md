@@ -26,17 +26,18 @@ The parameters `end1`, `end1d`, `end2` and `end2d` set when gate switch 1, pair 
 pair 2 leave their init level, and `edge` and `gap` set the edges and the spacing of the lines. The
 bench is not in the sign-off configuration, so the runs below were made by hand: the header of a
 `signoff sim` run (the kit's libraries at tt, or tt with mismatch and `.option seed=N` for sample N)
-in front of the deck, with `ngspice -b`. A run costs 77 to 109 CPU-s for 62.5 periods, about 1.5
+in front of the deck, with `ngspice -b`. A run costs 63 to 121 CPU-s for 62.5 periods, 1.0 to 1.9
 CPU-s a period. Unless a table says otherwise, every figure here is from this bench at tt, 3.3 V, 27
 °C, on the schematic.
 
 ## What was seen
 
 With the cells as they were (81d3494) and the end of init that the lean generator was taken to give
-(gate switch 2 and pair 2 let go as gate switch 1 opens, and come back one delay later), the kick
-was 152.0 nA with nominal devices and 151.8 nA in mismatch sample 1, and the windows were 8.5 nA
-apart in both. This matches the whole-macro run in "The trim bench's first read is not settled after
-30 cycles" (Cause).
+(gate switch 2 and pair 2 let go as gate switch 1 opens, and come back one delay later; in the
+bench's first version they let go 10 ns before gate switch 1 starts to open), the kick was 152.0 nA
+with nominal devices and 151.8 nA in mismatch sample 1, and the windows were 8.5 nA apart in both.
+This matches the whole-macro run in "The trim bench's first read is not settled after 30 cycles"
+(Cause).
 
 The gate voltage of each memory at the end of init, against its value at the same point of the cycle
 (late phase 1) after 60 cycles, nominal devices:
@@ -86,7 +87,7 @@ J1 is not on the DC path, since the memory's own error cancels in the copier, an
 channel only lowers its charge-injection error. The area grows: J1 of sec1 D1 is 3,500 µm² in place
 of 35 µm², that of sec2 D1 2,000 µm², and M1 of sec1 D1 1,510 µm² in place of 585 µm².
 
-Kick at IOUT with the fix, same end of init:
+Kick at IOUT with the fix, same end of init (gate switch 2 and pair 2 10 ns ahead of gate switch 1):
 
 | run | kick, nA | window spread, nA | final, nA |
 |---|---|---|---|
@@ -110,23 +111,25 @@ later, unless the row says otherwise.
 
 | end of init | kick, nA | window spread, nA |
 |---|---|---|
-| gate switch 2 and pair 2 let go as gate switch 1 opens, back one gap later | 19.6 | −2.05 |
+| gate switch 2 and pair 2 let go 10 ns before gate switch 1 opens, back one gap later | 19.6 | −2.05 |
+| the same, let go together with gate switch 1 (the bench's default) | 14.3 | −0.84 |
 | gate switch 2 kept closed, pair 2 to the dump as gate switch 1 opens, back at phase 2 | 13.5 | −0.54 |
 | gate switch 2 kept closed and pair 2 kept on its node leg | 12.8 | −0.02 |
-| the same, sample 1 / 2 / 3 | 29.5 / 28.6 / 16.3 | −1.90 / −2.10 / −1.00 |
+| the same, samples 1, 2, 3, 4 | 29.5, 28.6, 16.3, 13.0 | −1.90, −2.10, −1.00, +0.68 |
 | the same, pair 1 to the dump together with gate switch 1 | 15.6 | −0.45 |
 | init ending into phase 1 on a CLK rising edge (gate switch 2 opens, pair 2 to the dump) | 12.7 | −0.17 |
 | gate switch 2 and pair 2 kept, 81d3494 cells | 144.9 | −8.14 |
 
-Opening gate switch 2 together with gate switch 1 costs about 6 nA (19.6 against 13.5 nA with only
-that changed). The likely reason is that M1's switch injects its charge while the copier is still
-tracking, and the copier keeps that error when M1 samples again. The lean generator does not do
-this: in the whole-macro runs below, INIT falls 7 ns after CLK's falling edge crosses mid-level, P1
-1 ns later and P1D 5 ns after P1, while P2 and P2D never move, which is the row with pair 1 moving
-together with gate switch 1. The end of init to build is: on the CLK falling edge that ends init,
-gate switch 1 opens; one delay later pair 1 goes to the dump; gate switch 2 stays closed and pair 2
-stays on its node leg throughout, so P2, P2B, P2D and P2DB never move and phase 2 simply continues.
-It gains about 3 nA on the lean generator's.
+Opening gate switch 2 just ahead of gate switch 1 costs about 6 nA (19.6 against 13.5 nA with gate
+switch 2 kept closed), and opening it together with gate switch 1 about 1 nA. The likely reason is
+that M1's switch injects its charge while the copier is still tracking, and the copier keeps that
+error when M1 samples again. The lean generator does not open gate switch 2 at all: in the
+whole-macro runs below, INIT falls 7 ns after CLK's falling edge crosses mid-level, P1 1 ns later
+and P1D 5 ns after P1, while P2 and P2D never move, which is the row with pair 1 moving together
+with gate switch 1. The end of init to build is: on the CLK falling edge that ends init, gate switch
+1 opens; one delay later pair 1 goes to the dump; gate switch 2 stays closed and pair 2 stays on its
+node leg throughout, so P2, P2B, P2D and P2DB never move and phase 2 simply continues. It gains
+about 3 nA on the lean generator's.
 
 An attempt to take charge injection out with slow ideal edges (1 µs edges 1.2 µs apart, and 300 ns
 edges 0.4 µs apart) stopped ("timestep too small") at 31.4 µs, 51.5 µs and 300.9 µs, and on the
