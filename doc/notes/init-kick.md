@@ -189,10 +189,12 @@ The 81d3494 figures of `filterstep`, `offsetspread` and `biasstart` are from run
 with the old filter cells put in by hand (`filterstep` at 81d3494 itself). The offset spread moves
 within what 8 samples resolve, as expected, since neither J1 nor M1 is on the DC path and the draws
 differ between the cell versions. The bias start-up is the cost of the larger memory sinks on VBN:
-6.3 µs more at tt, still within the 50 µs of the `bias_startup` row there, but the whole macro's
-`startup` row from EN was already 40.6 µs at tt and 53.0 µs at fast_hot with the cells before
-(lattice-quarter, Results, run B), and it is likely to lose about as much. Neither `startup` nor any
-other corner was run.
+6.3 µs more at tt, still within the 50 µs of the `bias_startup` row there and at fast_hot (37.4 µs
+from the supply, 34.4 µs from EN) and slow_cold (34.0 µs, 29.3 µs), which were run on the present
+cells only, but the whole macro's `startup` row from EN was already 40.6 µs at tt and 53.0 µs at
+fast_hot with the cells before (lattice-quarter, Results, run B), and it is likely to lose about as
+much. The `startup` row was not run, and `filterstep`, `filterstab` and `offsetspread` were run at
+tt only.
 
 ## What is left
 
