@@ -22,21 +22,31 @@ XPB PG PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * at the drive rail, one threshold below VDDA, because a gate at VSS would see all of VDDA.
 XPL PG VDDC VDDA VDDA sg13_hv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* VBN: 4 uA into a cascoded replica of four J units, so the line charges fast
+* VBN: 8 uA into a cascoded replica of eight J units. The line carries the gates of every J sink
+* (about 57 pF), and with 4 uA it was still 2 mV low when init ended 40 us after EN, which kicked
+* the filter by some 60 nA at IOUT.
 XPN1 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN2 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN3 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPN4 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN5 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN6 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN7 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPN8 NV PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * cascode, gate at VBPC: parked, VBN is at VSS and PG near VDDA, 3.5 V across a mirror gate at
 * 3.6 V; VBPC parks at VDDC, so this gate sees at most VDDC. Running, it leaves the mirror
-* VDDA - VBPC - V_SG(4 uA) of V_SD: 0.39 V at fast_hot, where its V_SG is 0.82 V (operating
+* VDDA - VBPC - V_SG(8 uA) of V_SD: 0.39 V at fast_hot, where its V_SG is 0.82 V (operating
 * point with EN high and the clock stopped).
-XPNC VBN VBPC NV VDDA sg13_hv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPNC VBN VBPC NV VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XNB1 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB2 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB3 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB4 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XKB VBN VBNC NB VSS sg13_hv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB5 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNB6 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNB7 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNB8 NB VBN VSS VSS sg13_hv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XKB VBN VBNC NB VSS sg13_hv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * VBNC: 2 uA into a long diode, about V_GS(J) + 0.4 V, so every J keeps 0.6 V across it
 XPC1 VBNC PG VDDA VDDA sg13_hv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -63,9 +63,9 @@ def test_search_changes_the_pins_inside_one_transient(tmp_path):
     log = (tmp_path / "trim_ngspice.log").read_text()
     halts = [float(value) for value in re.findall(r"condition met: stop\s+when time > (\S+)", log)]
 
-    # trim transient: first read 30 cycles after the clock starts at 20 us, then a read 3 cycles after
+    # trim transient: first read 40 cycles after the clock starts at 20 us, then a read 3 cycles after
     # each of the four code changes; each held transient halts once, at its supply step
-    assert halts == pytest.approx([620e-6, 680e-6, 740e-6, 800e-6, 860e-6, 620e-6, 620e-6])
+    assert halts == pytest.approx([820e-6, 880e-6, 940e-6, 1000e-6, 1060e-6, 820e-6, 820e-6])
     assert log.count("\nDoing analysis at TEMP = -40.000000") == 2
 
 
@@ -153,6 +153,6 @@ def test_circuit_that_does_not_load_fails(tmp_path):
 
 def test_clock_that_starts_late_gives_too_few_samples(tmp_path):
     fixture = tmp_path / "fixture.sp"
-    fixture.write_text((CASES / "trim_fixture.sp").read_text().replace("tclk=20u", "tclk=400u"))
+    fixture.write_text((CASES / "trim_fixture.sp").read_text().replace("tclk=20u", "tclk=600u"))
     done = run_bench(tmp_path, fixture)
     assert done.returncode == 1 and "fewer than the 12" in done.stderr

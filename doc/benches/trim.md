@@ -8,7 +8,10 @@ and runs three transients of the whole macro at zero input.
 ## Trim at 27 °C and 3.3 V
 
 The first transient starts parked (EN rises at 10 µs, CLK at 20 µs) with the trim code at 0.
-After 30 clock cycles the untrimmed offset is read. The search in `lq.trim` then picks a code
+After 40 clock cycles the untrimmed offset is read. The filter rings out from the step that
+its output makes when init ends, which follows each sample's own offset (doc/notes/init-kick.md).
+In the mismatch samples of lq_filter alone the windows were up to 1.9 nA apart after 30 cycles,
+and the ring decays by about 0.87 a cycle, so 40 cycles leave some 0.4 nA of it. The search in `lq.trim` then picks a code
 from the nominal 10 nA LSB and steps it by one until the residual changes sign, and keeps the
 code with the least residual. Each new code is set by altering the trim pin sources VT4 to VT0
 while the transient is halted on a clock cycle, and the transient then runs on for 3 cycles
@@ -19,7 +22,7 @@ search read neither neighbour of the code it keeps, one more read gives the DAC 
 ## Code held over supply and temperature
 
 Two more transients, at −40 °C and 85 °C, start parked with the picked code on the pins and
-VDDA at 3.0 V. Each is read after 30 cycles, and then VDDA steps to 3.6 V over 10 µs inside
+VDDA at 3.0 V. Each is read after 40 cycles, and then VDDA steps to 3.6 V over 10 µs inside
 the same run (the fixture's `vstep` and `tsupply`) and is read again 30 cycles after the step.
 
 ## Reads and their checks
