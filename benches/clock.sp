@@ -7,7 +7,7 @@ VDDD VDDD 0 {vddd}
 .include clock_pwl.inc
 * EN's edge in 1 ns segments, as the clock's
 VEN EN 0 pwl(0 0 10u 0 {10u+1n} {vddd*0.1} {10u+2n} {vddd*0.2} {10u+3n} {vddd*0.3} {10u+4n} {vddd*0.4} {10u+5n} {vddd*0.5} {10u+6n} {vddd*0.6} {10u+7n} {vddd*0.7} {10u+8n} {vddd*0.8} {10u+9n} {vddd*0.9} {10u+10n} {vddd*1})
-XRAIL VDDA 0 VDDC ENH lq_drvrail
+XRAIL VDDA 0 VDDC lq_drvrail
 XLCLK VDDD VDDC 0 CLK CLKH lq_lvlup
 XLEN VDDD VDDC 0 EN ENH lq_lvlup
 XCK VDDC 0 CLKH ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_clkgen
@@ -23,9 +23,12 @@ CL7 P2D 0 0.1p
 CL8 P2DB 0 0.1p
 
 .tran 0.2u 230u
-* init ends at the first CLK falling edge after EN (10 us) that follows a CLK high: 30 us
+* init ends on the second CLK falling edge after EN (10 us), at 50 us: gate switch 1 opens, then
+* the dump leg of pair 1 closes
 .meas tran init_end when v(p1b)=vth rise=1
 .meas tran init_us param='(init_end-10u)*1e6'
+.meas tran init_dump when v(p1d)=vth fall=1
+.meas tran init_advance_ns param='(init_dump-init_end)*1e9'
 * cycle 9: CLK falls at 210 us (phase 1 ends) and rises at 220 us (phase 2 ends)
 .meas tran p1_off when v(p1b)=vth rise=1 from=209.9u
 .meas tran p2_on when v(p2b)=vth fall=1 from=209.9u

@@ -1,22 +1,35 @@
 #!/usr/bin/env python3
 """Types out lq_clkgen.spice, the two-phase clock generator, gate by gate."""
 
-# Every node of a gate is driven at every instant: each two-high stack has a small device that
-# holds its midpoint at the rail whenever the rail-side device is off. A stack midpoint held by
-# its own few fF ran away in Newton's iterates and stopped whole-macro transients.
+# Static inputs (INIT, EN) are used as the source rails of the gates that they gate, with one
+# forcing device beside them, so that few gates need a series stack. Every node is driven at
+# every instant: a stack midpoint held by its own few fF ran away in Newton's iterates and
+# stopped whole-macro transients, so the two stacks left have holders.
 
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# delay chain: eight long-channel inverters, each loading a MIM square, about 90 ns at tt
-STAGES = 8
-STAGE_LENGTH = 4
-STAGE_CAP_SIDE = 6
-# The first stage takes CLK's fast edge from the shifter, and its own 4 um channel's gate-drain
-# capacitance kicked its output 0.3 V beyond VDDC on a 6 um square (3.498 V on the next stage's
-# gate at fast_hot, above the 3.3 V rating). Four times the MIM cuts the kick to about a quarter.
-FIRST_CAP_SIDE = 12
+# delay stages: a long-channel inverter into a MIM square, then a fast gate. The MIM is large
+# against the long channel's gate-drain capacitance, so the input edge kicks the ramp by well
+# under 0.3 V.
+DELAY_NMOS = (0.3, 4.8)
+DELAY_PMOS = (0.3, 1.5)
+DELAY_CAP_SIDE = 15
+
+# The first line of each steering pair rises slowly and the second line switches at a low
+# threshold, so on every change the closing leg is through before the opening leg lets go.
+FIRST_PMOS = (0.5, 3)
+SECOND_PMOS = (0.5, 3)
+
+# latch feedback, weak so that the set and clear devices overturn it
+KEEP = (0.5, 4)
+
+# Each clear device toggles with CLK for as long as the cell runs, and its gate-drain charge
+# kicked the held latch node 0.2 V beyond VDDC at fast_hot (3.37 V on a gate). A half-width
+# clear device and a MIM square on the node keep it inside.
+CLEAR_WIDTH = 0.5
+LATCH_CAP_SIDE = 4
 
 
 class Cell:
@@ -39,38 +52,28 @@ class Cell:
         return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u "
                 f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u")
 
-    def inv(self, name, out, a, length=None):
+    def inv(self, name, out, a, n=(0.5, None), p=(1, None), low="VSS", high="VDDC"):
         self.node(out)
-        return [self.mos(name + "N", out, a, "VSS", "n", 0.5, length),
-                self.mos(name + "P", out, a, "VDDC", "p", 1, length)]
+        return [self.mos(name + "N", out, a, low, "n", *n),
+                self.mos(name + "P", out, a, high, "p", *p)]
 
-    def nand(self, name, out, a, b, width=1):
-        mid = name + "M"
-        self.node(out, mid)
-        return [self.mos(name + "NA", out, a, mid, "n", width),
-                self.mos(name + "NB", mid, b, "VSS", "n", width),
-                self.mos(name + "PA", out, a, "VDDC", "p", width),
-                self.mos(name + "PB", out, b, "VDDC", "p", width),
-                self.mos(name + "H", mid, b, "VDDC", "p", 0.5)]
+    def parked(self, name, out, a, n=2, p=(1, None)):
+        """Inverter that EN low forces high: its NMOS returns to ENB."""
+        return self.inv(name, out, a, (n, None), p, low="ENB") + [
+            self.mos(name + "F", out, "EN", "VDDC", "p", 0.5)]
 
-    def nor(self, name, out, a, b):
-        mid = name + "M"
-        self.node(out, mid)
-        return [self.mos(name + "NA", out, a, "VSS", "n", 0.5),
-                self.mos(name + "NB", out, b, "VSS", "n", 0.5),
-                self.mos(name + "PA", out, a, mid, "p", 2),
-                self.mos(name + "PB", mid, b, "VDDC", "p", 2),
-                self.mos(name + "H", mid, b, "VSS", "n", 0.5)]
-
-    def schmitt(self, name, out, a):
-        low, high = name + "N", name + "P"
-        self.node(out, low, high)
-        return [self.mos(name + "N1", out, a, low, "n", 0.5),
-                self.mos(name + "N2", low, a, "VSS", "n", 0.5),
-                self.mos(name + "N3", "VDDC", out, low, "n", 0.5),
-                self.mos(name + "P1", out, a, high, "p", 1),
-                self.mos(name + "P2", high, a, "VDDC", "p", 1),
-                self.mos(name + "P3", "VSS", out, high, "p", 0.5)]
+    def latch(self, name, state, out, kind, source):
+        """One stage of the init chain: set while EN is low, cleared once from the stage before."""
+        self.node(state, out)
+        if kind == "high":
+            force = [self.mos(name + "S", state, "EN", "VDDC", "p", 1),
+                     self.mos(name + "C", state, "CLK", source, "n", CLEAR_WIDTH)]
+        else:
+            force = [self.mos(name + "S", state, "ENB", "VSS", "n", 1),
+                     self.mos(name + "C", state, "CLK", source, "p", CLEAR_WIDTH)]
+        force.append(f"X{name}M {state} VSS cap_cmim w={LATCH_CAP_SIDE}u l={LATCH_CAP_SIDE}u")
+        return (force + self.inv(name + "F", out, state, (1, None), (2, None))
+                + self.inv(name + "K", state, out, KEEP, KEEP))
 
 
 def clkgen():
@@ -79,63 +82,69 @@ def clkgen():
     cell.lines = ["* lq_clkgen: two-phase non-overlapping clock with steered drains, an init phase after enable, parked high",
                   "* Generated by cells/clkgen_gates.py; edit the script, not this file.",
                   ".subckt lq_clkgen VDDC VSS CLK EN " + " ".join(outputs)]
-    cell.block("inputs", cell.inv("I1", "CLKB", "CLK"), cell.inv("I2", "ENB", "EN"))
+    cell.block("inputs",
+               cell.inv("I1", "CLKB", "CLK"),
+               cell.inv("I2", "ENB", "EN", (8, None), (2, None)))
 
-    chain, previous = [], "CLK"
-    for stage in range(1, STAGES + 1):
-        out = "CLKD" if stage == STAGES else f"D{stage}"
-        chain += cell.inv(f"D{stage}", out, previous, STAGE_LENGTH)
-        side = FIRST_CAP_SIDE if stage == 1 else STAGE_CAP_SIDE
-        chain.append(f"XD{stage}C {out} VSS cap_cmim w={side}u l={side}u")
-        previous = out
     cell.lines += ["",
-                   "* delay: CLKD is CLK late by the non-overlap. A chain of short steps, each a few ns,",
-                   "* in place of one RC ramp: a slow ramp into a high-gain stage stopped the transient."]
-    cell.lines += chain + cell.inv("D0", "CLKDB", "CLKD")
+                   "* init: two flip-flops, each a master and a slave latch, set while EN is low. With EN",
+                   "* high they clear in turn on CLK high, low, high and low, so INIT falls on the second",
+                   "* CLK falling edge after EN. Each clear device passes the stage before's output, which",
+                   "* agrees with the stage's own state until that stage has cleared."]
+    cell.lines += (cell.latch("L1", "Q1", "Q1B", "high", "ENB")
+                   + cell.latch("L2", "R2", "R2B", "low", "Q1B")
+                   + cell.latch("L3", "Q3", "Q3B", "high", "R2B")
+                   + cell.latch("L4", "R4", "INIT", "low", "Q3B"))
+    cell.lines += cell.inv("I3", "INITB", "INIT", (1, None), (2, None))
 
-    cell.node("CS", "TC", "TX")
+    cell.node("X1", "X2")
     cell.lines += ["",
-                   "* init: every switch stays closed from enable to the next CLK falling edge, so each memory",
-                   "* starts as a diode on its own node. CS takes a charge from VDDC while CLK is high and",
-                   "* shares it with TC when CLK falls, so the Schmitt trigger flips on that edge and never on",
-                   "* a slow ramp. While EN is low TC is held at VSS and CS takes no charge: a share into",
-                   "* the held TC lifted it 0.3 V on each CLK falling edge and kicked INIT and RUN beyond",
-                   "* the rails through the gates on TC.",
-                   cell.mos("TE", "TX", "ENB", "VDDC", "p", 0.5),
-                   cell.mos("TA", "CS", "CLKB", "TX", "p", 0.5),
-                   cell.mos("TH", "TX", "ENB", "VSS", "n", 0.5),
-                   cell.mos("TB", "TC", "CLK", "CS", "p", 0.5),
-                   cell.mos("TR", "TC", "ENB", "VSS", "n", 0.5),
-                   "* keeper: holds TC low through init, so TC and CS never float while the supply",
-                   "* ramps with EN high and CLK low. A fraction of a uA, so the share outruns it.",
-                   cell.mos("TK", "TC", "INIT", "VSS", "n", 0.5, 100),
-                   "* CS about ten times TC and its loads, so one share lifts TC to about 0.9 VDDC, well",
-                   "* above the Schmitt trigger's upper threshold at slow_cold",
-                   "XTCS CS VSS cap_cmim w=12u l=12u",
-                   "XTCB TC VSS cap_cmim w=3u l=3u"]
-    cell.lines += (cell.schmitt("T4", "INIT", "TC") + cell.inv("T5", "INITB", "INIT")
-                   + cell.nor("T6", "RUN", "ENB", "INIT"))
+                   "* delay: two stages, each a long-channel ramp into a fast gate. INIT holds the line in",
+                   "* its CLK-low state, so it is still in init and park and starts on the first CLK rising",
+                   "* edge after init.",
+                   cell.mos("D1P", "X1", "CLK", "VDDC", "p", *DELAY_PMOS),
+                   cell.mos("D1N", "X1", "CLK", "INIT", "n", *DELAY_NMOS),
+                   cell.mos("D1F", "X1", "INITB", "VDDC", "p", 0.5),
+                   f"XD1C X1 VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"]
+    cell.lines += cell.inv("D2", "A", "X1")
+    cell.lines += [cell.mos("D3P", "X2", "A", "VDDC", "p", *DELAY_PMOS),
+                   cell.mos("D3N", "X2", "A", "VSS", "n", *DELAY_NMOS),
+                   f"XD3C X2 VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"]
 
-    cell.block("phases, PH1N low from CLKD rising to CLK falling, PH2N from CLKD falling to CLK rising",
-               cell.nand("A1", "PH1N", "CLK", "CLKD"), cell.nand("A2", "PH2N", "CLKB", "CLKDB"))
-    cell.block("gate switches, closed in their phase or in init, open when parked",
-               cell.nand("G1", "G1", "PH1N", "INITB"), cell.nand("G2", "G2", "PH2N", "INITB"),
-               cell.nand("O1", "P1B", "EN", "G1", 2), cell.nand("O2", "P2B", "EN", "G2", 2))
-    cell.block("dummy switches, high when parked, in init and in their phase",
-               cell.nand("O3", "P1", "RUN", "PH1N", 2), cell.nand("O4", "P2", "RUN", "PH2N", 2))
-    cell.block("steering positions: pair 1 is in phase 1 from CLKD rising to CLKD falling, pair 2 in the rest, both in init",
-               cell.nand("S1", "S1", "CLKDB", "INITB"), cell.nor("S2", "S1N", "CLKD", "INIT"),
-               cell.nand("S3", "S2", "CLKD", "INITB"), cell.nor("S4", "S2N", "CLKDB", "INIT"))
-    for pair in ("1", "2"):
-        title = (f"steering pair {pair}, make before break: a leg opens only once the other leg's "
-                 "output has fallen (the K read-back)")
-        cell.block(title,
-                   cell.nand(f"B{pair}A", f"ON{pair}B", f"S{pair}N", f"K{pair}D"),
-                   cell.nand(f"B{pair}D", f"ON{pair}D", f"S{pair}", f"K{pair}B"),
-                   cell.nand(f"B{pair}O", f"P{pair}DB", "EN", f"ON{pair}B", 2),
-                   cell.nand(f"B{pair}P", f"P{pair}D", "EN", f"ON{pair}D", 2),
-                   cell.nand(f"B{pair}K", f"K{pair}B", f"P{pair}DB", "EN"),
-                   cell.nand(f"B{pair}L", f"K{pair}D", f"P{pair}D", "EN"))
+    cell.block("delayed lines: U is CLKD or high in init, V is CLKD",
+               cell.inv("U", "U", "X2", (1, None), (1, None), low="INIT"),
+               [cell.mos("UF", "U", "INITB", "VDDC", "p", 1)],
+               cell.inv("V", "V", "X2", (1, None), (1, None)))
+    cell.block("clock with init: CLKI is CLK or high in init, CLKN is CLK or low in init",
+               cell.inv("C1", "CLKI", "CLKB", (1, None), (1, None), low="INIT"),
+               [cell.mos("C1F", "CLKI", "INITB", "VDDC", "p", 1)],
+               cell.inv("C2", "CLKN", "CLKB", (0.5, None), (1, None), high="INITB"),
+               [cell.mos("C2F", "CLKN", "INIT", "VSS", "n", 0.5)])
+
+    cell.block("steering pair 1: node leg closed from CLKD rising to CLKD falling and in init",
+               cell.parked("S1", "P1DB", "U", p=FIRST_PMOS),
+               cell.parked("S2", "P1D", "P1DB", p=SECOND_PMOS))
+    cell.block("steering pair 2: node leg closed from CLKD falling to CLKD rising and in init",
+               cell.inv("S3", "P2D", "V", (2, None), FIRST_PMOS),
+               cell.parked("S4", "P2DB", "P2D", p=SECOND_PMOS))
+
+    cell.node("G1M", "G2M")
+    cell.block("gate switch 1 closed from CLKD rising to CLK falling and in init, its dummy the inverse",
+               [cell.mos("G1NA", "P1B", "U", "G1M", "n", 2),
+                cell.mos("G1NB", "G1M", "CLKI", "ENB", "n", 2),
+                cell.mos("G1PA", "P1B", "U", "VDDC", "p", 1),
+                cell.mos("G1PB", "P1B", "CLKI", "VDDC", "p", 1),
+                cell.mos("G1F", "P1B", "EN", "VDDC", "p", 0.5),
+                cell.mos("G1H", "G1M", "CLKI", "VDDC", "p", 0.5)],
+               cell.parked("G2", "P1", "P1B", 1))
+    cell.block("gate switch 2 closed from CLKD falling to CLK rising and in init, its dummy the inverse",
+               [cell.mos("G3PA", "G2M", "CLKN", "VDDC", "p", 2),
+                cell.mos("G3PB", "P2", "V", "G2M", "p", 2),
+                cell.mos("G3NA", "P2", "CLKN", "VSS", "n", 1),
+                cell.mos("G3NB", "P2", "V", "VSS", "n", 1),
+                cell.mos("G3H", "G2M", "CLKN", "VSS", "n", 0.5)],
+               cell.parked("G4", "P2B", "P2"))
+    cell.node("P2")
 
     inner = [name for name in cell.nodes if name not in outputs]
     cell.block("estimated wire loads, 5 fF a node and 20 fF on each phase line",
