@@ -7,7 +7,7 @@ VDDD VDDD 0 {vddd}
 .include clock_pwl.inc
 * EN's edge in 1 ns segments, as the clock's
 VEN EN 0 pwl(0 0 10u 0 {10u+1n} {vddd*0.1} {10u+2n} {vddd*0.2} {10u+3n} {vddd*0.3} {10u+4n} {vddd*0.4} {10u+5n} {vddd*0.5} {10u+6n} {vddd*0.6} {10u+7n} {vddd*0.7} {10u+8n} {vddd*0.8} {10u+9n} {vddd*0.9} {10u+10n} {vddd*1})
-XRAIL VDDA 0 VDDC lq_drvrail
+XRAIL VDDA 0 VDDC ENH lq_drvrail
 XLCLK VDDD VDDC 0 CLK CLKH lq_lvlup
 XLEN VDDD VDDC 0 EN ENH lq_lvlup
 XCK VDDC 0 CLKH ENH P1 P1B P1D P1DB P2 P2B P2D P2DB lq_clkgen

@@ -10,12 +10,14 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# delay stages: a long-channel inverter into a MIM square, then a fast gate. The MIM is large
-# against the long channel's gate-drain capacitance, so the input edge kicks the ramp by well
-# under 0.3 V.
+# delay stages: long-channel inverters, each into a MIM square, driving each other directly.
+# An even count, since the first reads CLKB. Four short ramps in place of two long ones read by
+# fast gates, so that no fast gate sits in its linear region for long (see the note on the lean
+# clock generator).
+DELAY_STAGES = 4
 DELAY_NMOS = (0.3, 4.8)
 DELAY_PMOS = (0.3, 1.5)
-DELAY_CAP_SIDE = 15
+DELAY_CAP_SIDE = 9
 
 # The first line of each steering pair rises slowly and the second line switches at a low
 # threshold, so on every change the closing leg is through before the opening leg lets go.
@@ -97,24 +99,26 @@ def clkgen():
                    + cell.latch("L4", "R4", "INIT", "low", "Q3B"))
     cell.lines += cell.inv("I3", "INITB", "INIT", (1, None), (2, None))
 
-    cell.node("X1", "X2")
+    stages = [f"X{index}" for index in range(1, DELAY_STAGES + 1)]
+    cell.node(*stages)
     cell.lines += ["",
-                   "* delay: two stages, each a long-channel ramp into a fast gate. INIT holds the line in",
-                   "* its CLK-low state, so it is still in init and park and starts on the first CLK rising",
-                   "* edge after init.",
-                   cell.mos("D1P", "X1", "CLK", "VDDC", "p", *DELAY_PMOS),
-                   cell.mos("D1N", "X1", "CLK", "INIT", "n", *DELAY_NMOS),
-                   cell.mos("D1F", "X1", "INITB", "VDDC", "p", 0.5),
-                   f"XD1C X1 VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"]
-    cell.lines += cell.inv("D2", "A", "X1")
-    cell.lines += [cell.mos("D3P", "X2", "A", "VDDC", "p", *DELAY_PMOS),
-                   cell.mos("D3N", "X2", "A", "VSS", "n", *DELAY_NMOS),
-                   f"XD3C X2 VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"]
+                   "* delay: long-channel inverters in a chain, each into a MIM square. INIT holds the",
+                   "* line in its CLK-low state, so it is still in init and park and starts on the first",
+                   "* CLK rising edge after init.",
+                   cell.mos("D1P", "X1", "CLKB", "INITB", "p", *DELAY_PMOS),
+                   cell.mos("D1N", "X1", "CLKB", "VSS", "n", *DELAY_NMOS),
+                   cell.mos("D1F", "X1", "INIT", "VSS", "n", 0.5)]
+    for index, (driver, out) in enumerate(zip(stages, stages[1:]), 2):
+        cell.lines += [cell.mos(f"D{index}P", out, driver, "VDDC", "p", *DELAY_PMOS),
+                       cell.mos(f"D{index}N", out, driver, "VSS", "n", *DELAY_NMOS)]
+    cell.lines += [f"XD{index}C {out} VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"
+                   for index, out in enumerate(stages, 1)]
+    last = stages[-1]
 
     cell.block("delayed lines: U is CLKD or high in init, V is CLKD",
-               cell.inv("U", "U", "X2", (1, None), (1, None), low="INIT"),
+               cell.inv("U", "U", last, (1, None), (1, None), low="INIT"),
                [cell.mos("UF", "U", "INITB", "VDDC", "p", 1)],
-               cell.inv("V", "V", "X2", (1, None), (1, None)))
+               cell.inv("V", "V", last, (1, None), (1, None)))
     cell.block("clock with init: CLKI is CLK or high in init, CLKN is CLK or low in init",
                cell.inv("C1", "CLKI", "CLKB", (1, None), (1, None), low="INIT"),
                [cell.mos("C1F", "CLKI", "INITB", "VDDC", "p", 1)],
