@@ -134,19 +134,19 @@ def clkgen():
 
     cell.node("G1M", "G2M")
     cell.block("gate switch 1 closed from CLKD rising to CLK falling and in init, its dummy the inverse",
-               [cell.mos("G1NA", "P1B", "U", "G1M", "n", 2),
-                cell.mos("G1NB", "G1M", "CLKI", "ENB", "n", 2),
+               [cell.mos("G1NA", "P1B", "CLKI", "G1M", "n", 2),
+                cell.mos("G1NB", "G1M", "U", "ENB", "n", 2),
                 cell.mos("G1PA", "P1B", "U", "VDDC", "p", 1),
                 cell.mos("G1PB", "P1B", "CLKI", "VDDC", "p", 1),
                 cell.mos("G1F", "P1B", "EN", "VDDC", "p", 0.5),
-                cell.mos("G1H", "G1M", "CLKI", "VDDC", "p", 0.5)],
+                cell.mos("G1H", "G1M", "U", "VDDC", "p", 0.5)],
                cell.parked("G2", "P1", "P1B", 1))
     cell.block("gate switch 2 closed from CLKD falling to CLK rising and in init, its dummy the inverse",
-               [cell.mos("G3PA", "G2M", "CLKN", "VDDC", "p", 2),
-                cell.mos("G3PB", "P2", "V", "G2M", "p", 2),
+               [cell.mos("G3PA", "G2M", "V", "VDDC", "p", 2),
+                cell.mos("G3PB", "P2", "CLKN", "G2M", "p", 2),
                 cell.mos("G3NA", "P2", "CLKN", "VSS", "n", 1),
                 cell.mos("G3NB", "P2", "V", "VSS", "n", 1),
-                cell.mos("G3H", "G2M", "CLKN", "VSS", "n", 0.5)],
+                cell.mos("G3H", "G2M", "V", "VSS", "n", 0.5)],
                cell.parked("G4", "P2B", "P2"))
     cell.node("P2")
 
