@@ -10,14 +10,12 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# delay stages: long-channel inverters, each into a MIM square, driving each other directly.
-# An even count, since the first reads CLKB. Four short ramps in place of two long ones read by
-# fast gates, so that no fast gate sits in its linear region for long (see the note on the lean
-# clock generator).
-DELAY_STAGES = 4
+# delay stages: long-channel inverters, each into a MIM square, driving each other directly, then
+# one small fast inverter that alone reads the last ramp. An odd count, since the first reads CLKB.
+DELAY_STAGES = 3
 DELAY_NMOS = (0.3, 4.8)
 DELAY_PMOS = (0.3, 1.5)
-DELAY_CAP_SIDE = 9
+DELAY_CAP_SIDE = 10.4
 
 # The first line of each steering pair rises slowly and the second line switches at a low
 # threshold, so on every change the closing leg is through before the opening leg lets go.
@@ -113,7 +111,8 @@ def clkgen():
                        cell.mos(f"D{index}N", out, driver, "VSS", "n", *DELAY_NMOS)]
     cell.lines += [f"XD{index}C {out} VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"
                    for index, out in enumerate(stages, 1)]
-    last = stages[-1]
+    cell.lines += cell.inv("DB", "XB", stages[-1])
+    last = "XB"
 
     cell.block("delayed lines: U is CLKD or high in init, V is CLKD",
                cell.inv("U", "U", last, (1, None), (1, None), low="INIT"),
