@@ -10,12 +10,14 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-# delay stages: long-channel inverters, each into a MIM square, driving each other directly, then
-# one small fast inverter that alone reads the last ramp. An odd count, since the first reads CLKB.
-DELAY_STAGES = 3
+# delay stages: long-channel inverters, each into a MIM square, driving each other directly.
+# An even count, since the first reads CLKB. Four short ramps in place of two long ones read by
+# fast gates, so that no fast gate sits in its linear region for long (see the note on the lean
+# clock generator).
+DELAY_STAGES = 4
 DELAY_NMOS = (0.3, 4.8)
 DELAY_PMOS = (0.3, 1.5)
-DELAY_CAP_SIDE = 10.4
+DELAY_CAP_SIDE = 9
 
 # The first line of each steering pair rises slowly and the second line switches at a low
 # threshold, so on every change the closing leg is through before the opening leg lets go.
@@ -111,8 +113,7 @@ def clkgen():
                        cell.mos(f"D{index}N", out, driver, "VSS", "n", *DELAY_NMOS)]
     cell.lines += [f"XD{index}C {out} VSS cap_cmim w={DELAY_CAP_SIDE}u l={DELAY_CAP_SIDE}u"
                    for index, out in enumerate(stages, 1)]
-    cell.lines += cell.inv("DB", "XB", stages[-1])
-    last = "XB"
+    last = stages[-1]
 
     cell.block("delayed lines: U is CLKD or high in init, V is CLKD",
                cell.inv("U", "U", last, (1, None), (1, None), low="INIT"),
@@ -133,19 +134,19 @@ def clkgen():
 
     cell.node("G1M", "G2M")
     cell.block("gate switch 1 closed from CLKD rising to CLK falling and in init, its dummy the inverse",
-               [cell.mos("G1NA", "P1B", "CLKI", "G1M", "n", 2),
-                cell.mos("G1NB", "G1M", "U", "ENB", "n", 2),
+               [cell.mos("G1NA", "P1B", "U", "G1M", "n", 2),
+                cell.mos("G1NB", "G1M", "CLKI", "ENB", "n", 2),
                 cell.mos("G1PA", "P1B", "U", "VDDC", "p", 1),
                 cell.mos("G1PB", "P1B", "CLKI", "VDDC", "p", 1),
                 cell.mos("G1F", "P1B", "EN", "VDDC", "p", 0.5),
-                cell.mos("G1H", "G1M", "U", "VDDC", "p", 0.5)],
+                cell.mos("G1H", "G1M", "CLKI", "VDDC", "p", 0.5)],
                cell.parked("G2", "P1", "P1B", 1))
     cell.block("gate switch 2 closed from CLKD falling to CLK rising and in init, its dummy the inverse",
-               [cell.mos("G3PA", "G2M", "V", "VDDC", "p", 2),
-                cell.mos("G3PB", "P2", "CLKN", "G2M", "p", 2),
+               [cell.mos("G3PA", "G2M", "CLKN", "VDDC", "p", 2),
+                cell.mos("G3PB", "P2", "V", "G2M", "p", 2),
                 cell.mos("G3NA", "P2", "CLKN", "VSS", "n", 1),
                 cell.mos("G3NB", "P2", "V", "VSS", "n", 1),
-                cell.mos("G3H", "G2M", "V", "VSS", "n", 0.5)],
+                cell.mos("G3H", "G2M", "CLKN", "VSS", "n", 0.5)],
                cell.parked("G4", "P2B", "P2"))
     cell.node("P2")
 
