@@ -116,9 +116,9 @@ def clkgen():
     last = stages[-1]
 
     cell.block("delayed lines: U is CLKD or high in init, V is CLKD",
-               cell.inv("U", "U", last, (1, None), (1, None), low="INIT"),
+               cell.inv("U", "U", last, (1, None), (3, None), low="INIT"),
                [cell.mos("UF", "U", "INITB", "VDDC", "p", 1)],
-               cell.inv("V", "V", last, (1, None), (1, None)))
+               cell.inv("V", "V", last, (3, None), (1, None)))
     cell.block("clock with init: CLKI is CLK or high in init, CLKN is CLK or low in init",
                cell.inv("C1", "CLKI", "CLKB", (1, None), (1, None), low="INIT"),
                [cell.mos("C1F", "CLKI", "INITB", "VDDC", "p", 1)],
