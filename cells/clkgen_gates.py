@@ -11,9 +11,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 
 # delay stages: long-channel inverters, each into a MIM square, driving each other directly.
-# An even count, since the first reads CLKB. Four short ramps in place of two long ones read by
-# fast gates, so that no fast gate sits in its linear region for long (see the note on the lean
-# clock generator).
+# An even count, since the first reads CLKB. Only U and V, after the last stage, are fast gates
+# on a ramp, and that ramp is short. A fast gate on a long ramp sat in its linear region for
+# tens of ns at slow_cold, and the macro's transients stopped there.
 DELAY_STAGES = 4
 DELAY_NMOS = (0.3, 4.8)
 DELAY_PMOS = (0.3, 1.5)
@@ -32,6 +32,11 @@ KEEP = (0.5, 4)
 # clear device and a MIM square on the node keep it inside.
 CLEAR_WIDTH = 0.5
 LATCH_CAP_SIDE = 4
+
+# U and V each gate the output device of the NAND or NOR after them, whose channel follows the
+# phase line, and a phase edge lifted them 0.1 V past the rails at fast_hot. Their drivers are
+# wider on the side that holds them there.
+HOLD_WIDTH = 3
 
 
 class Cell:
@@ -116,9 +121,9 @@ def clkgen():
     last = stages[-1]
 
     cell.block("delayed lines: U is CLKD or high in init, V is CLKD",
-               cell.inv("U", "U", last, (1, None), (3, None), low="INIT"),
+               cell.inv("U", "U", last, (1, None), (HOLD_WIDTH, None), low="INIT"),
                [cell.mos("UF", "U", "INITB", "VDDC", "p", 1)],
-               cell.inv("V", "V", last, (3, None), (1, None)))
+               cell.inv("V", "V", last, (HOLD_WIDTH, None), (1, None)))
     cell.block("clock with init: CLKI is CLK or high in init, CLKN is CLK or low in init",
                cell.inv("C1", "CLKI", "CLKB", (1, None), (1, None), low="INIT"),
                [cell.mos("C1F", "CLKI", "INITB", "VDDC", "p", 1)],
