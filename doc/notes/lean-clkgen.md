@@ -152,8 +152,9 @@ U's PMOS and V's NMOS are now 3 µm wide instead of 1 µm, the side that holds e
 rail while the phase line after it moves. In the scratch clock bench at fast_hot U now rises 2 mV
 above VDDC and V falls to −15 mV, against 42 mV and −47 mV. The cell keeps 78 MOS.
 
-| Run (`signoff sim`, schematic) | Result |
+| Run (`signoff sim` unless scratch, schematic) | Result |
 |---|---|
+| scratch fs/6.25 gain record to 300 µs, slow_cold | runs, 100 s of CPU, 8105 accepted and 2870 rejected points |
 | gain, slow_cold, both records | runs, gain error 0.0042 dB at fs/12.5 and 0.00092 dB at fs/6.25, 1076 s of CPU |
 | startup, slow_cold, both records | runs, row met at 38.03 µs (values 23.33 and 38.03 µs), 157 s of CPU |
 | devices, fast_hot | V_GS 3.2796 V and V_GD 3.2789 V (both on the CLK shifter), rail excursion 0.1205 V (P2DB), 815 s of CPU |
