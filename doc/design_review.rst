@@ -231,11 +231,15 @@ to R30.
        trim DAC and static shifters are evaluated at every iteration while never switching.
      - high
      - The trim DAC drives its magnitude switches at VDDD levels, so only the sign keeps a
-       shifter: 55 MOS with it, against 134. A 76-MOS clock generator (shared two-stage delay,
-       steering pairs from one line each, init from four latches) cut the macro to 7.19 CPU-s a
-       period against 1.48 s for the filter alone (``make cost``, ratio 4.9), but the macro with
-       it stopped at slow_cold, so it stays in the history (8f723b8) and the 161-MOS cell stays
-       (doc/notes/clock-path.md). Open.
+       shifter: 55 MOS with it, against 134. The clock generator is the lean 78-MOS cell (a
+       shared delay of four long-channel stages, steering pairs from one line each, init from
+       four latches). The first lean cell, with a two-stage delay whose ramps were read by fast
+       gates, stopped the slow_cold decks in the delayed-clock burst; the four-stage delay and
+       wider U and V drivers run them (doc/notes/lean-clkgen.md). ``make cost`` at tt reads
+       5.65 CPU-s a period against 1.22 s for the filter alone, a ratio of 4.6 against 2. Open
+       for the ratio: a run of the macro with ideal phases in place of the clock generator still
+       took about 5.6 CPU-s a period (scratch, tt), most of it at the CLK edges in the CLK
+       shifter's flip.
      - ``make cost`` (README, CI time); the CI time of the fresh-clone run.
    * - R19
      - Untrimmed offset: 8 mismatch samples of ``lq_filter`` alone read −286 to +244 nA
@@ -269,8 +273,8 @@ to R30.
        crowbar sags VDDC by 0.3 V and every bias line by 1.7 % at fast_hot.
      - medium
      - The reference branch's cascode takes its gate from VBPM, so no bias line is referred to
-       VDDC while running. Open: the init share and its Schmitt trigger stay in the clock
-       generator with the 161-MOS cell; the lean cell that removes them is not taken (R18).
+       VDDC while running. The lean clock generator has no init share and no Schmitt trigger:
+       init is held by four latches.
      - ``startup`` at the three corners.
    * - R23
      - The sign of the output is judged nowhere: fits use amplitudes and fs/fo divides by the
@@ -283,8 +287,9 @@ to R30.
      - Each trim read restarted and averaged cycles 21 to 28, where the step response first
        reaches 1 %, so a start-up residue common to every read at 27 °C was trimmed away.
      - medium
-     - One transient at the trim condition: the first read after 30 cycles, checked by two
-       windows 8 cycles apart within 1 nA; the search changes the trim pins inside the running
+     - One transient at the trim condition: the first read after 40 cycles (30 in the plan;
+       the ring after init follows each sample's offset, and lq_filter alone still showed windows
+       1.9 nA apart at 30 cycles in one sample), checked by two windows 8 cycles apart within 1 nA; the search changes the trim pins inside the running
        transient and reads 3 cycles later, checked by two reads a cycle apart
        (doc/benches/trim.md).
      - ``tests/test_trim_bench.py``: a stand-in whose output still decays at the first read,
@@ -311,17 +316,21 @@ to R30.
      - Init cleared on the first CLK falling edge after EN can end 2 µs after EN, while VBN is
        still far from its value, so every memory starts 1 to 3.5 µA from its zero-input state.
      - high
-     - Open: the 161-MOS cell ends init on the first CLK falling edge after EN (init_us about
-       20 µs). The lean cell ends it on the second, 40 µs after EN at every corner, and is not
-       taken (R18). The step, gain and THD records start 50 cycles after the clock, the trim
-       bench's first read after 30 (R30).
+     - The lean cell ends init on the second CLK falling edge after EN, 40 µs after EN at
+       50 kHz. That alone left VBN 2 mV short (the larger memory sinks load it with about 57 pF)
+       and the filter rang out from about 60 nA. VBN now comes from 8 µA into eight J units and
+       is within 0.06 mV at 40 µs after EN, and each memory's sink is made of its copier's sink
+       units, so init and the running filter share each node's current alike. The kick at IOUT
+       is 19.6 nA in a nominal whole-macro run at tt (scratch, schematic) against about 165 nA
+       (doc/notes/init-kick.md). The trim bench reads first after 40 cycles (R30).
      - ``clock`` (init_us); ``step`` and ``startup`` at the three corners.
    * - R28
      - One sized delay stage for the 50 ns non-overlap has an edge of about 1.6 times its delay,
        a slow ramp into logic.
      - high
-     - The 161-MOS cell's delay is a chain of eight short long-channel stages, each a few ns,
-       with no single slow ramp (doc/notes/clock-path.md).
+     - The lean cell's delay is four long-channel inverters driving one another on 9 µm MIM
+       squares. Only U and V read a ramp, and X4 crosses their window in 8 to 9 ns at slow_cold
+       where the two-stage delay's X2 took 22.5 ns (doc/notes/lean-clkgen.md).
      - ``clock`` at the three corners (rows ``clock_nonoverlap``, ``clock_overlap``).
    * - R29
      - An NMOS hold of IIN to VSS puts the whole VDDA across the input diode's gates; the
