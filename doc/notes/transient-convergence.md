@@ -118,3 +118,10 @@ period). With the kit's PSP compiled by OpenVAF into a scratch folder, a copy th
 NaN or infinite contribution or derivative printed nothing up to those stops, so the devices'
 outputs stay finite where the solve breaks. Sparse 1.3 and KLU, gmin from 1e-10 to 1e-15, itl4,
 pivtol, rshunt, abstol and vntol only moved the stops.
+
+## A trap in the SOA diagnostic
+
+The kit's bondpad library, which every deck includes through the sign-off header, silences the
+SWSOA messages of the scratch model cards: a one-device deck printed 76 of them without that
+include and none with it (doc/notes/lean-clkgen.md). The entries above that read "no iterate
+beyond 4.2 V" came from decks that may have kept it, so they prove nothing about the iterates.
