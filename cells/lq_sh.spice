@@ -5,9 +5,7 @@
 
 * memory M1, 1 uA, Vov 0.28 V
 XM1 N1 G1 VDDA VDDA sg13_hv_pmos w=14.9u l=11.2u ad=5.07p as=5.07p pd=30.5u ps=30.5u
-* cascode at the VBPC replica's density, 0.125 uA a square. At 14.9 um it ran in weak inversion at
-* x = -1 uA, where the memory's small V_SG leaves the least headroom, and missed 0.1 V at fast_hot.
-XM2 A VBPC N1 VDDA sg13_hv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.7u ps=16.7u
+XM2 A VBPC N1 VDDA sg13_hv_pmos w=14.9u l=1u ad=5.07p as=5.07p pd=30.5u ps=30.5u
 XS1 G1 P2B A VDDA sg13_hv_pmos w=0.3u l=0.5u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XS1D G1 P2 G1 VDDA sg13_hv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * the memory's sink is the copier's device, since in init both memories are diodes on A
