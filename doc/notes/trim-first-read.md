@@ -50,3 +50,17 @@ larger memory sinks load and which is still 2.5 mV short of its final value when
 after EN. With the clock started 20 µs later, so that init ends 60 µs after EN, the nominal kick
 is 16.2 nA and the windows agree within 0.8 nA. Of three mismatch samples run so, two agree
 within 0.9 nA and sample 1 has them 1.9 nA apart, from a kick of 43.9 nA that follows the offset. The trim bench itself was not rerun.
+
+## With the faster VBN and a first read after 40 cycles
+
+VBN now comes from 8 µA into eight J units and is within 0.06 mV of its value 40 µs after EN.
+The nominal whole-macro run above then gives a kick of 19.6 nA and windows 0.9 nA apart at the
+30-cycle read (scratch, tt, schematic), and the trim bench reads first after 40 cycles.
+
+In the fresh-clone run at 3d6d5f6 every first read at the trim condition that was reached passed
+its settling check, and samples 2 and 8 ran through every read (untrimmed −46.5 and −19.8 nA,
+trimmed +3.3 and −0.2 nA, held within 6 nA). Two samples (3 and 14) stopped before the first
+time point: the transient's operating point of the parked macro failed ("timestep too small,
+initial timepoint"). The others failed the held read at 3.6 V and 85 °C, 30 cycles after VDDA
+steps up: its two windows were 1.01 to 1.07 nA apart, always in the same direction, so something
+still drifts by about 1 nA in 8 cycles there. Which line it is was not found yet.
