@@ -58,9 +58,9 @@ The nominal whole-macro run above then gives a kick of 19.6 nA and windows 0.9 n
 30-cycle read (scratch, tt, schematic), and the trim bench reads first after 40 cycles.
 
 In the fresh-clone run at 3d6d5f6 every first read at the trim condition that was reached passed
-its settling check, and samples 2 and 8 ran through every read (untrimmed −46.5 and −19.8 nA,
-trimmed +3.3 and −0.2 nA, held within 6 nA). Two samples (3 and 14) stopped before the first
-time point: the transient's operating point of the parked macro failed ("timestep too small,
-initial timepoint"). The others failed the held read at 3.6 V and 85 °C, 30 cycles after VDDA
+its settling check, and samples 2, 8 and 16 ran through every read (untrimmed −46.5, −19.8 and
+−7.7 nA, trimmed +3.3, −0.2 and +2.1 nA, held within −3.8 to +8.1 nA). Two samples (3 and 14)
+stopped before the first time point: the transient's operating point of the parked macro failed ("timestep too small,
+initial timepoint"). The other eleven failed the held read at 3.6 V and 85 °C, 30 cycles after VDDA
 steps up: its two windows were 1.01 to 1.07 nA apart, always in the same direction, so something
 still drifts by about 1 nA in 8 cycles there. Which line it is was not found yet.
