@@ -48,65 +48,65 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 
 ## Results
 
-This stop rebuilt the offset path, the trim DAC, the parked input and the trim bench, and tried
-a lean clock generator that was not kept (below). The present design has not had a complete
-fresh-clone run yet. The table gives the figures that stand, every one from the schematic, with
-the run that made it:
-
-- A: the fresh-clone `.ci/run` at 7c3651c, with the lean clock generator (since taken out) and
-  the drive rail's always-on 40 µm bleed; figures of blocks that are unchanged since.
-- B: the fresh-clone `.ci/run` at b2e5a5b, with the 161-MOS clock generator and the always-on
-  40 µm bleed, stopped before its step, gain and THD decks finished (their 45 and 90 minute
-  limits were too short for a shared machine and are now raised).
-- C: `signoff sim` runs of the present cells.
+This stop took the lean clock generator (78 MOS) back with a repaired delay, cut the kick that
+the end of init leaves in the filter, sped up the VBN line, and shortened the step, gain and THD
+records. Every figure below is from the schematic. Run D is the fresh-clone `.ci/run` at 3d6d5f6
+(empty HOME, 8 cores; the cells are those of this stop's last commit, whose later changes are
+documents and the pending list only). Other runs are named in the table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| clock_nonoverlap | ≥ 50 ns | 101.1 | 123.6 | 87.1 | C |
-| clock_overlap | ≥ 0.5 ns | 1.61 | 2.07 | 1.35 | C |
-| idd | ≤ 160 µA | 107.7 | | | B |
-| loop_pm (both loops, ±1 µA) | ≥ 45° | 59.0 to 73.1 | 59.5 to 74.1 | 58.4 to 72.4 | B |
-| startup (from the ramp, from EN) | ≤ 50 µs | 26.6, 40.6 | 23.5, 38.0 | 62.7, 53.0 (pending) | B |
-| filter_function (50, 25 kHz) | 12.12 to 12.62 | 12.38, 12.37 | 12.37, 12.37 | 12.42, 12.44 | A |
-| filter_settle | ≤ 40 cycles | 21 | 21 | 21 | A |
-| filter_tail | ≤ 5 nA | 0.450, 0.443 | 0.462, 0.464 | 0.383, 0.371 | A |
-| filter_loop_pm | ≥ 45° | 58.4 to 77.2 | 58.9 to 77.4 | 57.9 to 75.3 | A |
-| filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748, 3.749 | 4.749, 3.750 | 4.737, 3.743 | A |
-| bias_startup | ≤ 50 µs | 25.3, 29.2 | 23.2, 28.0 | 27.5, 30.6 | A |
-| offset_untrimmed, _trimmed, _held | as locked, 16 samples | not measured: every first read fails its settling check (pending) | | | B |
-| function, step_settle, step_tail, dc_gain, gain_fo, gain_2fo, thd | as locked | not measured on the present design | | | |
-| device_vgs, device_vgd, rail_excursion, headroom, devices_off | as locked | not measured on the present design; with the lean generator (A) 3.223 V, 3.245 V, 0.101 V, 0.0954 V and 1 at fast_hot | | | A |
+| function_tt, function (50, 25 kHz) | 12.12 to 12.62 | 12.361, 12.374 | 12.374, 12.374 | 12.363, 12.374 | D |
+| step_settle | ≤ 40 cycles | 21 | 21 | 21 | D |
+| step_tail (50, 25 kHz) | ≤ 5 nA | 0.468, 0.465 | 0.472, 0.467 | 0.445, 0.452 | D |
+| dc_gain (50, 25 kHz) | 0.97 to 1.03 | 1.0004, 0.9998 | 1.0004, 1.0000 | 0.9981, 0.9973 | D |
+| gain_fo | ±0.5 dB | +0.0096 | +0.0021 | +0.0048 | D |
+| gain_2fo | ±1.0 dB | +0.042 | +0.0019 | +0.046 | D |
+| thd | ≤ −40 dBc | −68.3 | −87.8 | −62.1 | D |
+| thd_full (stretch) | ≤ −46 dBc | −63.6 | −78.5 | −57.6 | D |
+| clock_nonoverlap | ≥ 50 ns | 82.8 | 102.4 | 68.5 | D |
+| clock_overlap | ≥ 0.5 ns | 3.45 | 2.52 | 4.02 | D |
+| idd | ≤ 160 µA | 110.7 | | | D |
+| loop_pm (every loop, ±1 µA) | ≥ 45° | 59.0 to 90.0 | 59.5 to 90.0 | 58.4 to 90.0 | D |
+| startup (from the ramp, from EN) | ≤ 50 µs | ramp stopped at 7.93 µs (pending) | ramp stopped at 10.78 µs (pending) | 30.9, 17.7 | D |
+| device_vgs, device_vgd | ≤ 3.3 V | | | 3.2796, 3.2789 | D |
+| rail_excursion | ≤ 0.3 V | | 0.1304 | 0.1204 | D |
+| headroom | ≥ 0.1 V | | 0.1043 | 0.1104 | D |
+| devices_off | ≤ 0 | | 0 | 0 | D |
+| offset_untrimmed, _trimmed, _held (16 samples, tt) | as locked | 3 samples run through: −46.5, −19.8, −7.7 nA untrimmed; +3.3, −0.2, +2.1 nA trimmed; held −3.8 to +8.1 nA. 11 fail the held read at 3.6 V, 85 °C by 0.01 to 0.07 nA over its 1 nA window, 2 fail the parked operating point (pending) | | | D |
+| filter_function | 12.12 to 12.62 | 12.371 to 12.379 | 12.360 to 12.369 | 12.408 to 12.419 | D |
+| filter_settle | ≤ 40 cycles | 21 | 21 | 21 | D |
+| filter_tail | ≤ 5 nA | 0.443 to 0.456 | 0.383 to 0.464 | 0.393 to 0.484 | D |
+| filter_loop_pm | ≥ 45° | 58.3 to 77.0 | 58.9 to 74.8 | 57.8 to 75.7 | D |
+| filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748, 3.749 | 4.750, 3.750 | 4.737, 3.743 | D |
+| bias_startup (from EN, from the ramp) | ≤ 50 µs | 16.8, 20.7 | 15.7, 20.3 | 18.2, 21.1 | D |
 | dr, model_match, logic_*, flow_* | as locked | not built | | | |
-
-On the 97723a2 cells, before this stop's changes, the same rows read fs/fo 12.366 to 12.377,
-settling 21 cycles, gain errors within 0.03 dB and THD −69.7 to −75.5 dBc at the three corners
-(the README of that run). With the lean generator (A) the gain errors at tt and fast_hot were
-+0.021 and +0.015 dB at fs/12.5 and +0.064 and +0.065 dB at fs/6.25.
 
 Figures of other runs, all schematic:
 
 | Figure | Value | Run |
 |---|---|---|
-| cost a 50 kHz period at tt, `make cost` before this work | lq_top 15.37 CPU-s, lq_filter alone 1.80 s, ratio 8.5 (786 + 300 points a period against 249 + 51) | `make cost` at b715f7e, 161-MOS clock generator, old DAC |
-| the same with the lean clock generator (not taken) | lq_top 7.19 CPU-s, filter alone 1.48 s, ratio 4.9 (544 + 183 points a period) | `make cost` after the merge at 8f723b8 |
-| idd deck at tt, lean DAC and 161-MOS clock generator | 10.5 CPU-s a period against 12.1 s with the old DAC, side by side | `signoff sim` before the merge of the DAC work |
-| offset spread of lq_filter alone, 8 samples, 40 cycles, tt | σ 15.1 nA (mean −15.7 nA), against σ 162.8 nA before the resizing | `make offset-spread` |
+| cost a 50 kHz period at tt, `make cost` | lq_top 5.65 CPU-s, lq_filter alone 1.22 s, ratio 4.6 (576 + 189 points a period) | `make cost` on the repaired lean clock generator, run alone |
+| the same before this work | lq_top 15.37 CPU-s, lq_filter alone 1.80 s, ratio 8.5 | `make cost` at b715f7e, 161-MOS clock generator, old DAC |
+| the macro with ideal phases in place of lq_clkgen, tt | about 5.6 CPU-s a period against 8.9 s with the clock generator, one run after the other on a shared machine | scratch copies of the `costtop` deck |
+| kick at IOUT when init ends, whole macro, tt, nominal, zero input | 19.6 nA, windows at cycles 17 to 20 and 25 to 28 0.9 nA apart (165 nA and 9.7 nA before) | scratch run of the macro, 64 cycles |
+| kick at IOUT, lq_filter alone with ideal phases, tt | 14.3 nA nominal | `signoff sim` of the `filterkick` design aid |
+| offset spread of lq_filter alone, 8 samples, 40 cycles, tt | σ 19.0 nA (σ 20.6 nA on the cells before the memory sinks' change, 162.8 nA before the resizing) | `make offset-spread` |
 | offset budget, root sum of squares at IOUT | 21.0 nA against 25 nA (computed from the kit's mismatch coefficients) | `doc/offset_budget.py` |
-| trim DAC, LSB and 7→8 DNL | 10.016, 9.892 and 10.122 nA (tt, slow_cold, fast_hot), DNL within 0.0031 LSB, settled to 1 nA within 5.4 µs; 9.897 nA at tt with the resized bias lines | `trimdac` bench before the merge of the DAC work, and at tt after it |
-| parked input with ±1 µA tone and DC, EN low | IIN 3.04 to 3.13 V (fast_hot), 2.22 to 2.31 V (slow_cold); input gates within 0.78 V | scratch parked decks, with the always-on 40 µm bleed of that time |
+| trim DAC, LSB and 7→8 DNL | 10.016, 9.892 and 10.122 nA (tt, slow_cold, fast_hot), DNL within 0.0031 LSB, settled to 1 nA within 5.4 µs | `trimdac` bench before the merge of the DAC work |
 
 What the runs show:
 
-- The lean clock generator (76 MOS, a shared two-stage delay, init from four latches ending on
-  the second CLK falling edge after EN) halved the macro's cost and ran the start-up ramp at
-  every corner before the other changes were merged (8f723b8), but with the resized DC path and the parked hold the whole
-  macro stopped at slow_cold 94 to 96 ns after CLK edges, so the 161-MOS cell stays
-  (doc/notes/clock-path.md, doc/notes/lean-clkgen.md).
-- With the 161-MOS cell init ends on the first CLK falling edge after EN, before the grown J
-  gate lines settle, and the filter rings out from a kick of up to about 1.2 µA with its
-  slowest pole pair (0.87 a cycle). The step, gain and THD records therefore start 50 cycles
-  after the clock, and the trim bench's first read at 30 cycles fails its settling check in
-  every sample, so the offset rows are not measured (doc/notes/trim-first-read.md).
+- The lean clock generator's first cut stopped the slow_cold decks because two slow ramps were
+  read by fast gates that sat in their high-gain region for about 20 ns. With four chained
+  long-channel stages and wider U and V drivers every deck of run D ran through at slow_cold,
+  except the start-up deck's supply ramp (doc/notes/lean-clkgen.md).
+- The kick at the end of init came from memories and copiers that shared their node's current
+  unlike the running filter, and from VBN still settling when init ended. Matched memory sinks,
+  D1 memories at the copier length and an 8 µA VBN replica cut it to about 20 nA
+  (doc/notes/init-kick.md), so every first trim read of run D settled after 40 cycles.
+- The held read 30 cycles after VDDA steps to 3.6 V at 85 °C still drifts by about 1 nA in
+  8 cycles, which fails 11 of the 16 trim samples by a few hundredths of a nA.
 - `make crossings` and `make sine300` were not run on the present cells.
 
 ## Getting started
@@ -117,7 +117,7 @@ and the sign-off command `signoff`, which this project does not contain and cann
 verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
-Set-up and the main simulation (the step response at the typical corner, about an hour of CPU):
+Set-up and the main simulation (the step response at the typical corner, about half an hour of CPU):
 
     python3 -m pip install numpy scipy pytest && make sim BENCH=step CORNER=tt
 
@@ -145,24 +145,23 @@ crossings of the ranges).
 
 ## CI time
 
-The whole macro costs about 10.5 s of CPU per 50 kHz clock period at tt with the project's
-settings (gear 2, reltol 1e-4, KLU) and the 161-MOS clock generator, against about 1.5 to 1.8 s
-for the filter alone with ideal phases. `make cost` runs both side by side for the same 20
-cycles and prints CPU seconds, accepted and rejected points a period and their ratio. The plan's
-budget is a ratio of 2. Each CLK edge costs a few hundred accepted time points, most of them in
-the clock generator's burst of gates and at the 1 ns corners of the CLK source
-(doc/notes/clock-path.md).
+The whole macro costs 5.65 CPU-s per 50 kHz clock period at tt in `make cost` run alone, and
+about 6 to 8 s under the load of a sign-off run, against 1.22 s for the filter alone with ideal
+phases (ratio 4.6 against the plan's 2; `cost_ratio` in `signoff/pending`). `make cost` runs both
+side by side for the same 20 cycles and prints CPU seconds, accepted and rejected points a period
+and their ratio. Each CLK edge costs a few hundred accepted time points; a run with ideal phases
+in place of the clock generator still took about 5.6 s a period, most of it in the CLK shifter's
+flip at each edge.
 
-| Run | Cycles | CPU time |
+| Run | Periods | CPU time |
 |---|---|---|
-| `make cost` at b715f7e, lq_top / lq_filter alone, tt | 20 | 15.37 / 1.80 s a period, ratio 8.5 |
-| `make cost` with the lean clock generator (not taken), tt | 20 | 7.19 / 1.48 s a period, ratio 4.9 |
-| trim bench, one sample to its failed first read, tt | 30 | about 4 to 7 CPU-min |
-| idd deck at tt, 32 periods, in run B | 32 | 853 s of analysis (the machine shared by 16 processes) |
-| `.ci/run` on a fresh clone, empty HOME, 8 cores, at 7c3651c (lean generator; most slow_cold decks stopped early) | | 232 CPU-min (user, `/usr/bin/time`), 35 min wall |
+| `make cost`, lq_top / lq_filter alone, tt | 20 | 5.65 / 1.22 s a period, ratio 4.6 |
+| `.ci/run` on a fresh clone at 3d6d5f6, empty HOME, 8 cores | about 5,300 | 635 CPU-min (user, `/usr/bin/time`), 84 min wall |
+| one trim sample that runs through (trim search and two held transients) | about 195 | about 26 min |
+| step deck, both clock rates, a corner | 220 | about 26 min |
+| gain deck, a corner | 132 | about 14 min |
 
-A run of the present design needs about 730 CPU-minutes by the decks' own costs, against the
-4 CPU-hour budget (`ci_time` in `signoff/pending`): step, gain and THD about 2 × 131, 2 × 76 and
-2 × 151 periods a corner at 10 to 15 s a period, the 16 trim samples to their first read, and
-the devices bench. Sign-off runs decks and command benches side by side, so a deck can get
-about half a core, and the long decks' time limits are twice their CPU time.
+The records: the step lands in cycle 30 and runs 80 more at each clock rate, the gain records
+start at cycle 40 and the THD records at cycle 50, and a trim sample reads first after 40 cycles.
+A run takes about 10.6 CPU-hours against the 4 CPU-hour budget (`ci_time` in `signoff/pending`),
+and 84 minutes of wall time against CI's two hours.
