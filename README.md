@@ -105,8 +105,9 @@ What the runs show:
   unlike the running filter, and from VBN still settling when init ended. Matched memory sinks,
   D1 memories at the copier length and an 8 µA VBN replica cut it to about 20 nA
   (doc/notes/init-kick.md), so every first trim read of run D settled after 40 cycles.
-- The held read 30 cycles after VDDA steps to 3.6 V at 85 °C still drifts by about 1 nA in
-  8 cycles, which fails 11 of the 16 trim samples by a few hundredths of a nA.
+- The VDDA step at 85 °C sets off the filter's ring as the end of init does, and 30 cycles
+  after it the held read's windows are still about 1 nA apart, which fails 11 of the 16 trim
+  samples by a few hundredths of a nA (doc/notes/trim-first-read.md).
 - `make crossings` and `make sine300` were not run on the present cells.
 
 ## Getting started

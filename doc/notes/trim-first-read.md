@@ -62,5 +62,14 @@ its settling check, and samples 2, 8 and 16 ran through every read (untrimmed �
 −7.7 nA, trimmed +3.3, −0.2 and +2.1 nA, held within −3.8 to +8.1 nA). Two samples (3 and 14)
 stopped before the first time point: the transient's operating point of the parked macro failed ("timestep too small,
 initial timepoint"). The other eleven failed the held read at 3.6 V and 85 °C, 30 cycles after VDDA
-steps up: its two windows were 1.01 to 1.07 nA apart, always in the same direction, so something
-still drifts by about 1 nA in 8 cycles there. Which line it is was not found yet.
+steps up: its two windows were 1.01 to 1.07 nA apart, always in the same direction.
+
+A scratch run of the whole macro at 85 °C with nominal devices and zero input (tt models, VDDA
+3.0 V stepping to 3.6 V over 10 µs after 40 cycles, 80 cycles after the step, schematic) shows
+what it is. Every bias line and VDDC is settled within two cycles of the step. The offset moves
+from −11.3 to −16.4 nA, and the step sets off the same ring as the end of init: +5.0 nA 4 cycles
+after the step, −20.6 nA 12 cycles after, −15.3 and −16.7 nA at 20 and 26 cycles, within 0.1 nA of
+−16.4 nA from about 36 cycles on. The supply always steps up, so the ring has the same phase in
+every sample, and 30 cycles after the step the two windows fall about half a ring period apart.
+At 0.87 a cycle, 40 cycles after the step would leave a quarter of the 1 nA, as for the first
+read, at about 20 more periods a sample.
