@@ -347,7 +347,9 @@ to R30.
        15 cycles after a VDDA step still moves; a 25 kHz step record of 15 + 40 cycles has too
        few samples for fs/fo.
      - high
-     - Checks as R24 gives them; held reads 30 cycles after VDDA steps to 3.6 V inside the run.
+     - Checks as R24 gives them; held reads 40 cycles after VDDA steps to 3.6 V inside the run
+       (30 left the step's ring at about 1 nA in 11 of 16 samples of the fresh-clone run at
+       3d6d5f6).
        The filter rings out at about 0.87 a cycle from the kick that init leaves and from a
        tone's onset; with the step in cycle 15 fs/fo read 12.56 to 12.60 (fresh-clone run at
        7c3651c). The step lands in cycle 30, the gain records start at cycle 40 (fits from cycle

@@ -51,8 +51,9 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 This stop took the lean clock generator (78 MOS) back with a repaired delay, cut the kick that
 the end of init leaves in the filter, sped up the VBN line, and shortened the step, gain and THD
 records. Every figure below is from the schematic. Run D is the fresh-clone `.ci/run` at 3d6d5f6
-(empty HOME, 8 cores; the cells are those of this stop's last commit, whose later changes are
-documents and the pending list only). Other runs are named in the table.
+(empty HOME, 8 cores). The cells are those of this stop's last commit; its later changes are
+documents, the pending list and the trim bench's held read, which now comes 40 cycles after the
+supply step where run D read it after 30. Other runs are named in the table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -106,8 +107,11 @@ What the runs show:
   D1 memories at the copier length and an 8 µA VBN replica cut it to about 20 nA
   (doc/notes/init-kick.md), so every first trim read of run D settled after 40 cycles.
 - The VDDA step at 85 °C sets off the filter's ring as the end of init does, and 30 cycles
-  after it the held read's windows are still about 1 nA apart, which fails 11 of the 16 trim
-  samples by a few hundredths of a nA (doc/notes/trim-first-read.md).
+  after it the held read's windows were still about 1 nA apart, which failed 11 of the 16 trim
+  samples of run D by a few hundredths of a nA. The held read now comes 40 cycles after the
+  step; a `signoff sim` of samples 1 and 2 at tt then ran both through (sample 1: −12.5 nA
+  untrimmed, −3.0 nA trimmed, held −6.7 to 0.0 nA), and the other samples were not rerun
+  (doc/notes/trim-first-read.md).
 - `make crossings` and `make sine300` were not run on the present cells.
 
 ## Getting started
@@ -158,11 +162,12 @@ flip at each edge.
 |---|---|---|
 | `make cost`, lq_top / lq_filter alone, tt | 20 | 5.65 / 1.22 s a period, ratio 4.6 |
 | `.ci/run` on a fresh clone at 3d6d5f6, empty HOME, 8 cores | about 5,300 | 635 CPU-min (user, `/usr/bin/time`), 84 min wall |
-| one trim sample that runs through (trim search and two held transients) | about 195 | about 26 min |
+| one trim sample that runs through (trim search and two held transients), run D | about 195 | about 26 min |
 | step deck, both clock rates, a corner | 220 | about 26 min |
 | gain deck, a corner | 132 | about 14 min |
 
 The records: the step lands in cycle 30 and runs 80 more at each clock rate, the gain records
-start at cycle 40 and the THD records at cycle 50, and a trim sample reads first after 40 cycles.
-A run takes about 10.6 CPU-hours against the 4 CPU-hour budget (`ci_time` in `signoff/pending`),
-and 84 minutes of wall time against CI's two hours.
+start at cycle 40 and the THD records at cycle 50, and a trim sample reads first after 40 cycles
+and again 40 cycles after the supply step. Run D took about 10.6 CPU-hours against the 4 CPU-hour
+budget (`ci_time` in `signoff/pending`) and 84 minutes of wall time against CI's two hours; the
+longer held read adds about 20 periods a trim sample, some 5 minutes of wall time on 8 cores.

@@ -23,7 +23,9 @@ search read neither neighbour of the code it keeps, one more read gives the DAC 
 
 Two more transients, at −40 °C and 85 °C, start parked with the picked code on the pins and
 VDDA at 3.0 V. Each is read after 40 cycles, and then VDDA steps to 3.6 V over 10 µs inside
-the same run (the fixture's `vstep` and `tsupply`) and is read again 30 cycles after the step.
+the same run (the fixture's `vstep` and `tsupply`) and is read again 40 cycles after the step.
+The step sets off the filter's ring as the end of init does; 30 cycles after it the windows
+were still about 1 nA apart in 11 of 16 samples of the fresh-clone run at 3d6d5f6.
 
 ## Reads and their checks
 
@@ -33,7 +35,7 @@ gives a figure from a record that is still moving.
 
 | read | value | check |
 |---|---|---|
-| first read of a transient, and a read 30 cycles after the supply step | mean of the last 4 samples | within 1 nA of the mean of the 4 samples 8 cycles earlier |
+| first read of a transient, and a read 40 cycles after the supply step | mean of the last 4 samples | within 1 nA of the mean of the 4 samples 8 cycles earlier |
 | read 3 cycles after a code change | the last sample | within 1 nA of the sample a cycle before |
 
 ## Figures

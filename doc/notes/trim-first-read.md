@@ -71,5 +71,9 @@ from −11.3 to −16.4 nA, and the step sets off the same ring as the end of in
 after the step, −20.6 nA 12 cycles after, −15.3 and −16.7 nA at 20 and 26 cycles, within 0.1 nA of
 −16.4 nA from about 36 cycles on. The supply always steps up, so the ring has the same phase in
 every sample, and 30 cycles after the step the two windows fall about half a ring period apart.
-At 0.87 a cycle, 40 cycles after the step would leave a quarter of the 1 nA, as for the first
-read, at about 20 more periods a sample.
+At 0.87 a cycle, 40 cycles after the step leave a quarter of the 1 nA, as for the first read, at
+about 20 more periods a sample, so the held read now comes 40 cycles after the step. With it,
+`signoff sim` of the trim bench at tt, samples 1 and 2 (2820 CPU-s for both), runs both through:
+sample 1, which failed that read in the fresh-clone run, reads −12.5 nA untrimmed, −3.0 nA trimmed
+at code +1 and −6.7 to 0.0 nA held; sample 2 reads as before, its held reads at 3.6 V within
+0.12 nA of the earlier ones.
