@@ -153,7 +153,6 @@ def clkgen():
                 cell.mos("G3NB", "P2", "V", "VSS", "n", 1),
                 cell.mos("G3H", "G2M", "CLKN", "VSS", "n", 0.5)],
                cell.parked("G4", "P2B", "P2"))
-    cell.node("P2")
 
     inner = [name for name in cell.nodes if name not in outputs]
     cell.block("estimated wire loads, 5 fF a node and 20 fF on each phase line",
