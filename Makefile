@@ -8,11 +8,13 @@ JOBS ?= $(shell nproc)
 all: cells
 
 # generated netlists
-cells: cells/lq_coef1.spice cells/lq_coef2.spice cells/lq_clkgen.spice
+cells: cells/lq_coef1.spice cells/lq_coef2.spice cells/lq_clkgen.spice benches/stab_sections.sp
 cells/lq_coef1.spice cells/lq_coef2.spice: cells/coef_units.py
 	python3 cells/coef_units.py
 cells/lq_clkgen.spice: cells/clkgen_gates.py
 	python3 cells/clkgen_gates.py
+benches/stab_sections.sp: benches/stab_sections.py $(wildcard cells/*.spice) cells/lq_coef1.spice cells/lq_coef2.spice cells/lq_clkgen.spice
+	python3 benches/stab_sections.py
 
 # README's test command: own tests, then the whole sign-off on every configuration
 # The pending list is printed whether or not sign-off passes.

@@ -1,6 +1,6 @@
 * filter_stab: loop gain of each section's feedback loop, lq_filter alone with phase 1 frozen, at x = +1 uA and -1 uA
 * Block testbench, as filter_step: the clock phases and bias lines at the block's pins come from
-* ideal sources. Each section's loop is broken once, between y and its reader (YR), so b1 and b2
+* ideal sources. Each section's loop is broken once, between y and its reader, so b1 and b2
 * stay closed behind the break and the DC loop gain is that of both (4.75 in sec1, 3.75 in sec2).
 .include stab_sections.sp
 
@@ -40,13 +40,8 @@ CSENSOR IIN VMID 10p
 RADC IOUT VMID 400k
 CADC IOUT 0 2p
 
-* loop k broken between A(k), the y node its signal returns to, and B(k), the reader's input
-XF VDDA 0 VDDC IIN IOUT A1 B1 A2 B2 VBN VBNC VBPC VBPM VDDC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
-
-VPL1 B1 A1 dc 0 ac 0
-IPL1 0 A1 dc 0 ac 0
-VPL2 B2 A2 dc 0 ac 0
-IPL2 0 A2 dc 0 ac 0
+* section k's loop is broken in xf.xb<k> between y and its reader (probes in stab_sections.sp)
+XF VDDA 0 VDDC IIN IOUT VBN VBNC VBPC VBPM VDDC P1 P1B P1D P1DB P2 P2B P2D P2DB stab_filter
 
 * held gates, as in benches/stab.sp: 1e20 ohm while the transient finds the held voltages, then
 * 1 Mohm to the held voltage at DC and 1e12 ohm in the AC sweep, so the gate floats there
@@ -62,7 +57,7 @@ RH22 xf.xb2.xd2.g1 H22 {rhold} ac={rhold_ac}
 VH22 H22 0 {hold_22}
 
 .save v(xf.xsh.g1) v(xf.xb1.xd1.g1) v(xf.xb1.xd2.g1) v(xf.xb2.xd1.g1) v(xf.xb2.xd2.g1)
-.save v(a1) v(b1) v(a2) v(b2) vpl1#branch vpl2#branch
+.save v(xf.xb1.by) v(xf.xb2.by) v.xf.xb1.vpy#branch v.xf.xb2.vpy#branch
 
 .control
 set num_threads=1
@@ -102,18 +97,18 @@ foreach input 1e-6 -1e-6
   op
 
   foreach k 1 2
-    * voltage injection
-    alter vpl$k acmag=1
+    * voltage injection: VPY runs from the reader's input BY to y, so v(y) = v(BY) - 1
+    alter v.xf.xb{$k}.vpy acmag=1
     ac dec 20 100 1g
-    let tv = -v(a$k)/v(b$k)
+    let tv = (1 - v(xf.xb{$k}.by))/v(xf.xb{$k}.by)
     set voltage_run = $curplot
-    alter vpl$k acmag=0
+    alter v.xf.xb{$k}.vpy acmag=0
 
     * current injection
-    alter ipl$k acmag=1
+    alter i.xf.xb{$k}.ipy acmag=1
     ac dec 20 100 1g
-    let ti = (1 + i(vpl$k))/(-i(vpl$k))
-    alter ipl$k acmag=0
+    let ti = (1 + i(v.xf.xb{$k}.vpy))/(-i(v.xf.xb{$k}.vpy))
+    alter i.xf.xb{$k}.ipy acmag=0
 
     * Middlebrook's combination of the two injections
     let tv = {$voltage_run}.tv

@@ -1,5 +1,10 @@
 * stab: loop gain of every feedback loop with phase 1 frozen, at x = +1 uA and -1 uA DC
-* lq.stab_bench runs the transient into phase 1, then the AC sweeps from its last node voltages.
+* lq.stab_bench runs the transient into phase 1 on lq_top, then the AC sweeps from its last node
+* voltages on stab_top, the copy with every loop break (stab_sections.sp). The bench adds XTOP.
+.include ../cells/lq_top.spice
+.include ../cells/lq_filter.spice
+.include ../cells/lq_biquad1.spice
+.include ../cells/lq_biquad2.spice
 .include stab_sections.sp
 
 .param fs=50k tclk=20u tramp=5u ten=10u
@@ -29,18 +34,6 @@ CSENSOR IIN VMID 10p
 RADC IOUT VMID 400k
 CADC IOUT 0 2p
 
-* loop k is broken between A(k), the side its signal returns to, and B(k), the side that reads it
-* (1: sec1 y, 2: sec2 y, 3: the VBN replica in the bias)
-XTOP VDDA VDDD 0 IIN IOUT IBIAS CLK EN 0 0 0 0 0 A1 B1 A2 B2 B3 A3 stab_top
-
-* loop-gain probes, voltage in series and current into A
-VP1 B1 A1 dc 0 ac 0
-IP1 0 A1 dc 0 ac 0
-VP2 B2 A2 dc 0 ac 0
-IP2 0 A2 dc 0 ac 0
-VP3 B3 A3 dc 0 ac 0
-IP3 0 A3 dc 0 ac 0
-
 * held gates
 * Each memory gate floats in phase 1. In the frozen state a resistor ties it to its held voltage
 * at DC and is 1e12 ohm in the AC sweep, so the gate floats there as it does on the chip.
@@ -57,6 +50,6 @@ RH22 xtop.xf.xb2.xd2.g1 H22 1e20 ac={rhold_ac}
 VH22 H22 0 0
 
 .save v(xtop.xf.xsh.g1) v(xtop.xf.xb1.xd1.g1) v(xtop.xf.xb1.xd2.g1) v(xtop.xf.xb2.xd1.g1)
-.save v(vddd) v(xtop.xf.xb2.xd2.g1) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) vp1#branch vp2#branch vp3#branch
+.save v(vddd) v(xtop.xf.xb2.xd2.g1)
 
 .end

@@ -45,7 +45,8 @@ def section(name, ports, unit_ua, reader_length, side_um, branches, header):
     for label, gate, node, units, note in branches:
         unit = reader_unit if gate == "Y" else mirror_unit
         lines += branch(label, gate, node, units, unit, unit_ua, note)
-    lines += ["* the y reader is the dominant pole of both phase-1 loops",
+    lines += ["* the y reader is the dominant pole of both phase-1 loops, also as seen from the gate of",
+              "* D1's copier, which both loops pass",
               f"XCY Y VDDA cap_cmim w={side_um}u l={side_um}u", "",
               "* estimated wire loads",
               "XW1 Y VSS cparasitic c=20f", "XW2 INV VSS cparasitic c=10f"]
@@ -59,7 +60,7 @@ def section(name, ports, unit_ua, reader_length, side_um, branches, header):
 SINK = {0.25: (1.5, 60), 1 / 3: (1.67, 50)}
 
 SEC1 = section(
-    "lq_coef1", "VDDA VSS Y S1 S2 NY NS1 NS2 VBN VBNC VBPM", 0.25, 27, 60,
+    "lq_coef1", "VDDA VSS Y S1 S2 NY NS1 NS2 VBN VBNC VBPM", 0.25, 27, 110,
     [("R", "Y", "Y", 4, "y reader, diode"),
      ("V", "Y", "INV", 4, "y to the inverting mirror"),
      ("I", "INV", "INV", 4, "inverting mirror, diode"),
@@ -71,7 +72,7 @@ SEC1 = section(
     "sec1 coefficient mirrors in 0.25 uA units; y to s1 takes two stages so b1 keeps its sign")
 
 SEC2 = section(
-    "lq_coef2", "VDDA VSS Y S1 S2 OUT VBN VBNC VBPM", 1 / 3, 24, 60,
+    "lq_coef2", "VDDA VSS Y S1 S2 OUT VBN VBNC VBPM", 1 / 3, 24, 110,
     [("R", "Y", "Y", 4, "y reader, diode"),
      ("V", "Y", "INV", 4, "y to the inverting mirror"),
      ("I", "INV", "INV", 4, "inverting mirror, diode"),

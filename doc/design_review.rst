@@ -121,11 +121,10 @@ Second review
      - ``stab`` breaks each section once, between the y node and the reader, with both
        branches closed behind it, and prints the DC loop gain (4.75 and 3.75 expected).
        ``filterstab`` makes the same break in lq_filter alone with ideal phases and bias lines
-       and measured DC loop gains of 4.747 to 4.748 (sec1) and 3.748 to 3.749 (sec2) at tt, so
-       the break holds both branches; the least margin was 54.4° (sec1 at +1 µA).
+       and measures DC loop gains of 4.748 to 4.749 (sec1) and 3.749 (sec2) at tt, so
+       the break holds both branches; the least margin is 71.1° at tt (sec1 at +1 µA).
      - ``filterstab`` (rows ``filter_loop_pm``, ``filter_loop_gain_sec1``,
-       ``filter_loop_gain_sec2``); ``stab`` on the macro (pending: its transient runs the whole
-       macro).
+       ``filter_loop_gain_sec2``); ``stab`` on the macro (``loop_pm``).
    * - S4
      - EN low at 3.6 V with the clock parked low keeps φ2 on, so a PMOS switch with its gate at
        VSS sits beside a memory node pulled towards VDDA.
@@ -310,7 +309,7 @@ to R30.
      - sec1's D1 copier pair is 2 × 756 µm² a device in unit instances, its sinks
        2 × 1,750 µm²; every size comes from the device table. ``filterstep`` and ``filterstab``
        still meet their rows at the three corners with the grown devices (settling 21 cycles,
-       least margin 57.8°).
+       least margin 69.7°).
      - The device table; ``make offset-spread``; the offset rows.
    * - R27
      - Init cleared on the first CLK falling edge after EN can end 2 µs after EN, while VBN is
@@ -357,3 +356,9 @@ to R30.
        THD record is one tone period (50 samples) and counts harmonics 2 to 10, which leaves its
        fit 29 degrees of freedom for the residual check.
      - ``tests/test_trim_bench.py`` (read times); the CI time table in the README.
+   * - R31
+     - Each D1 copier's gate switch closes its own loop and both section loops; the reader's pole
+       near the copier's left 44° there.
+     - high
+     - 18 pF reader MIM (failure note "Phase margin at D1's copier gate").
+     - ``stab`` breaks every copier's gate switch (``loop_pm``).

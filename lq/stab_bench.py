@@ -2,8 +2,9 @@
 
 ngspice starts every operating point from zero, and from zero neither gmin stepping, source
 stepping nor its transient fallback finds the frozen state of the whole macro at slow_cold and
-fast_hot. So each transient writes its last node voltages, and a second load of the same deck
-takes them as nodesets, which Newton's method then refines to the frozen operating point.
+fast_hot. So each transient writes its last node voltages, and a second load of the deck, with
+the macro's copy that holds every loop break in place of lq_top, takes them as nodesets, which
+Newton's method then refines to the frozen operating point.
 """
 
 import argparse
@@ -16,13 +17,23 @@ from lq import ngspice
 from lq.devices_bench import BenchError, _input
 
 INPUTS = (1e-6, -1e-6)
-LOOPS = ("sec1", "sec2", "bias")
+# name, instance path and tag of each break in stab_sections.sp, and which side its new node is
+LOOPS = (("sec1", "xtop.xf.xb1", "y", "b"),
+         ("sec2", "xtop.xf.xb2", "y", "b"),
+         ("sh_copier", "xtop.xf.xsh", "c", "b"),
+         ("sec1_d1_copier", "xtop.xf.xb1.xd1", "c", "b"),
+         ("sec1_d2_copier", "xtop.xf.xb1.xd2", "c", "b"),
+         ("sec2_d1_copier", "xtop.xf.xb2.xd1", "c", "b"),
+         ("sec2_d2_copier", "xtop.xf.xb2.xd2", "c", "b"),
+         ("outbuf_copier", "xtop.xf.xob", "c", "b"),
+         ("bias", "xtop.xbi", "v", "a"))
 HOLDS = (("vh0", "rh0", "xtop.xf.xsh.g1"),
          ("vh11", "rh11", "xtop.xf.xb1.xd1.g1"),
          ("vh12", "rh12", "xtop.xf.xb1.xd2.g1"),
          ("vh21", "rh21", "xtop.xf.xb2.xd1.g1"),
          ("vh22", "rh22", "xtop.xf.xb2.xd2.g1"))
 HOLD_NODES = frozenset(f"v({source[1:]})" for source, _, _ in HOLDS)
+MACRO = "XTOP VDDA VDDD 0 IIN IOUT IBIAS CLK EN 0 0 0 0 0 {cell}"
 HOLD_OHMS = 1e6
 INIT_OHMS = 1e3
 FIRST_EDGE = 20e-6
@@ -32,9 +43,17 @@ IC_LINE = re.compile(r"^\.ic\s+(v\([^)]+\))\s*=\s*(\S+)\s*$", re.I)
 
 
 def deck(header, netlist, bench, nodesets=None):
+    """The transient runs lq_top itself, and the sweeps from nodesets run its copy with the breaks.
+
+    The probes' 0 V sources more than double the Newton iterations of a transient point, so the
+    transient leaves them out.
+    """
     paths = [header, netlist, bench] + ([nodesets] if nodesets else [])
     includes = [f'.include "{Path(path).resolve()}"' for path in paths]
-    return "\n".join([TITLE, *includes, ".end"]) + "\n"
+    if nodesets is None:
+        return "\n".join([TITLE, *includes, MACRO.format(cell="lq_top"), ".end"]) + "\n"
+    saves = [f".save v({path}.{side}{tag}) v.{path}.vp{tag}#branch" for _, path, tag, side in LOOPS]
+    return "\n".join([TITLE, *includes, MACRO.format(cell="stab_top"), *saves, ".end"]) + "\n"
 
 
 def nodeset_lines(ic_text):
@@ -88,8 +107,8 @@ def sweeps(header, netlist, bench, level, held, vddd, nodesets, log):
                 session.command(f"alter {source} dc = {held[source]:.10g}")
                 session.command(f"alter {resistor} = {HOLD_OHMS:g}")
             session.command(f"alter rinit = {INIT_OHMS:g}")
-            for index, name in enumerate(LOOPS, start=1):
-                figures = loop(session, index)
+            for name, path, tag, side in LOOPS:
+                figures = loop(session, path, tag, side)
                 lines.append(f"loop {name} at {level:g} A")
                 lines += [f"{key} = {value:.6g}" for key, value in figures.items()]
         finally:
@@ -97,18 +116,24 @@ def sweeps(header, netlist, bench, level, held, vddd, nodesets, log):
     return lines
 
 
-def loop(session, k):
-    """Middlebrook's double injection at break k: DC loop gain, unity-gain frequency and margin."""
-    session.command(f"alter vp{k} acmag=1")
-    session.analysis("ac dec 20 100 1g")
-    session.command(f"let tv = -v(a{k})/v(b{k})")
-    session.command("set voltage_run = $curplot")
-    session.command(f"alter vp{k} acmag=0")
+def loop(session, path, tag, side):
+    """Middlebrook's double injection at one break: DC loop gain, unity-gain frequency and margin.
 
-    session.command(f"alter ip{k} acmag=1")
+    VP runs from B to A, so with 1 V on it the side that is not the new node is the new node's
+    voltage less or plus 1.
+    """
+    source, injection, node = f"v.{path}.vp{tag}", f"i.{path}.ip{tag}", f"v({path}.{side}{tag})"
+    a_side, b_side = (f"({node} - 1)", node) if side == "b" else (node, f"({node} + 1)")
+    session.command(f"alter {source} acmag=1")
     session.analysis("ac dec 20 100 1g")
-    session.command(f"let ti = (1 + i(vp{k}))/(-i(vp{k}))")
-    session.command(f"alter ip{k} acmag=0")
+    session.command(f"let tv = -{a_side}/{b_side}")
+    session.command("set voltage_run = $curplot")
+    session.command(f"alter {source} acmag=0")
+
+    session.command(f"alter {injection} acmag=1")
+    session.analysis("ac dec 20 100 1g")
+    session.command(f"let ti = (1 + i({source}))/(-i({source}))")
+    session.command(f"alter {injection} acmag=0")
 
     session.command("let tv = {$voltage_run}.tv")
     session.command("let loop = (tv*ti - 1)/(tv + ti + 2)")

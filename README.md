@@ -137,7 +137,7 @@ All tests (pytest, then `signoff run` on every configuration, then the pending l
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file; `coef_units.py` types out `lq_coef1` and `lq_coef2`, `clkgen_gates.py` types out `lq_clkgen` |
-| benches/ | `fixture.sp` (sensor, clock, bias, ADC load, pins), one deck a row, the block decks, `crossings.toml` (the corners of `make crossings`); `clock_pwl.py` and `trimdac_codes.py` type out their `.inc` files |
+| benches/ | `fixture.sp` (sensor, clock, bias, ADC load, pins), one deck a row, the block decks, `crossings.toml` (the corners of `make crossings`); `clock_pwl.py` and `trimdac_codes.py` type out their `.inc` files, `stab_sections.py` the stab benches' copies of the cells with every loop break |
 | lq/ | Python: quantized response, measurements, trim search, ngspice driver, command benches (devices, stab, trim), `cost.py` |
 | tests/ | pytest; `tests/cases/` holds inputs written for the tests, `tests/faults/` the planted faults |
 | signoff/ | `lattice_quarter.toml`, the locked limits and `pending` |

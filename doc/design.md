@@ -34,9 +34,8 @@ from two units a device (copier M5, output copy M11 and their J sinks), and `lq_
 unit lengths as parameters (copier_l, sink_l), so one cell serves D1 and D2. sec1's D1 copier
 gate is then about 11 pF, which puts its node at about 0.4 µs. Every unit on a section's y gate
 is sized with the reader, because the coefficient ratios need identical units. Those units add
-about 19 pF to the reader's 5.4 pF MIM, which slows the reader more than the copier and keeps
-the loops' phase margin (58° at tt, filterstab). The inverting mirror's units stay at
-L = 3 µm, since they carry no DC to the output.
+about 19 pF to the reader's 18 pF MIM, which keeps the reader well below the copier (see Sections
+and signs). The inverting mirror's units stay at L = 3 µm, since they carry no DC to the output.
 
 ## Differentiator
 
@@ -65,10 +64,13 @@ section take one. sec2 therefore receives −y1, and the output buffer receives 
 once more. With the inverting input buffer the DC gain from IIN to IOUT is +1.
 
 In phase 1 y feeds back on itself through two loops that share the y reader. The reader's
-gate carries a MIM capacitor (5.4 pF in each section) and the gates of every unit on y, about
-24 pF in all, which makes it the dominant pole of both loops. The D1 copier nodes, at about
-0.4 µs since the offset sizing, the D2 copier nodes at about 70 ns and the inverting mirror at
-about 20 ns stay below it.
+gate carries a MIM capacitor (110 µm × 110 µm, about 18 pF, in each section) and the gates of
+every unit on y, about 37 pF in all, which makes it the dominant pole of both loops. The D1
+copier nodes, at about 0.4 µs since the offset sizing, the D2 copier nodes at about 70 ns and the
+inverting mirror at about 20 ns are faster. Both loops also pass D1's copier gate, where the
+copier's own diode loop adds to them, so the margin seen from that gate depends on how far the
+reader's pole sits below the copier's. With the 18 pF MIM the least margin there is 54.2°
+(fast_hot), and 70° or more at the y breaks (stab bench, `signoff sim` at each corner).
 
 ## Headroom
 

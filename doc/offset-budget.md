@@ -27,7 +27,7 @@ current does not scale with width at small widths. The D1 output pairs have two 
 so that biquad 1 can be drawn common-centroid. sec1's D1 copier pair ends at 756 um^2 a unit,
 1,512 um^2 a device, whose gate capacitance puts its node at about 0.4 us by estimate. The y
 readers' units are part of the same budget, and their gate capacitance of about 19 pF, with the
-5.4 pF MIM, keeps the readers the dominant pole of the phase-1 loops.
+18 pF MIM, keeps the readers the dominant pole of the phase-1 loops.
 
 | Cell | Devices | Role | Type | I_D (uA) | W (um) | L (um) | Area (um^2) | Gain to IOUT | Sigma a device (nA) | Sigma of the group (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|
