@@ -48,70 +48,65 @@ memory samples its copier's input, the S/H samples IIN and IOUT is held. Benches
 
 ## Results
 
-This stop took the lean clock generator (78 MOS) back with a repaired delay, cut the kick that
-the end of init leaves in the filter, sped up the VBN line, and shortened the step, gain and THD
-records. Every figure below is from the schematic. Run D is the fresh-clone `.ci/run` at 3d6d5f6
-(empty HOME, 8 cores). The cells are those of this stop's last commit; its later changes are
-documents, the pending list and the trim bench's held read, which now comes 40 cycles after the
-supply step where run D read it after 30. Other runs are named in the table.
+Every figure below is from the schematic. Run E is the fresh-clone `.ci/run` at ac49e9b (empty
+HOME, 8 cores), on the cells of the last commit; the later commits change documents, the
+pending list and a comment line of the stab benches' netlist only. Other runs are named in the table.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| function_tt, function (50, 25 kHz) | 12.12 to 12.62 | 12.361, 12.374 | 12.374, 12.374 | 12.363, 12.374 | D |
-| step_settle | ≤ 40 cycles | 21 | 21 | 21 | D |
-| step_tail (50, 25 kHz) | ≤ 5 nA | 0.468, 0.465 | 0.472, 0.467 | 0.445, 0.452 | D |
-| dc_gain (50, 25 kHz) | 0.97 to 1.03 | 1.0004, 0.9998 | 1.0004, 1.0000 | 0.9981, 0.9973 | D |
-| gain_fo | ±0.5 dB | +0.0096 | +0.0021 | +0.0048 | D |
-| gain_2fo | ±1.0 dB | +0.042 | +0.0019 | +0.046 | D |
-| thd | ≤ −40 dBc | −68.3 | −87.8 | −62.1 | D |
-| thd_full (stretch) | ≤ −46 dBc | −63.6 | −78.5 | −57.6 | D |
-| clock_nonoverlap | ≥ 50 ns | 82.8 | 102.4 | 68.5 | D |
-| clock_overlap | ≥ 0.5 ns | 3.45 | 2.52 | 4.02 | D |
-| idd | ≤ 160 µA | 110.7 | | | D |
-| loop_pm (every loop, ±1 µA) | ≥ 45° | 59.0 to 90.0 | 59.5 to 90.0 | 58.4 to 90.0 | D |
-| startup (from the ramp, from EN) | ≤ 50 µs | ramp stopped at 7.93 µs (pending) | ramp stopped at 10.78 µs (pending) | 30.9, 17.7 | D |
-| device_vgs, device_vgd | ≤ 3.3 V | | | 3.2796, 3.2789 | D |
-| rail_excursion | ≤ 0.3 V | | 0.1304 | 0.1204 | D |
-| headroom | ≥ 0.1 V | | 0.1043 | 0.1104 | D |
-| devices_off | ≤ 0 | | 0 | 0 | D |
-| offset_untrimmed, _trimmed, _held (16 samples, tt) | as locked | 3 samples run through: −46.5, −19.8, −7.7 nA untrimmed; +3.3, −0.2, +2.1 nA trimmed; held −3.8 to +8.1 nA. 11 fail the held read at 3.6 V, 85 °C by 0.01 to 0.07 nA over its 1 nA window, 2 fail the parked operating point (pending) | | | D |
-| filter_function | 12.12 to 12.62 | 12.371 to 12.379 | 12.360 to 12.369 | 12.408 to 12.419 | D |
-| filter_settle | ≤ 40 cycles | 21 | 21 | 21 | D |
-| filter_tail | ≤ 5 nA | 0.443 to 0.456 | 0.383 to 0.464 | 0.393 to 0.484 | D |
-| filter_loop_pm | ≥ 45° | 58.3 to 77.0 | 58.9 to 74.8 | 57.8 to 75.7 | D |
-| filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748, 3.749 | 4.750, 3.750 | 4.737, 3.743 | D |
-| bias_startup (from EN, from the ramp) | ≤ 50 µs | 16.8, 20.7 | 15.7, 20.3 | 18.2, 21.1 | D |
+| function_tt, function (50, 25 kHz) | 12.12 to 12.62 | 12.374, 12.376 | 12.374, 12.374 | 12.374, 12.376 | E |
+| step_settle | ≤ 40 cycles | 21 | 21 | 21 | E |
+| step_tail (50, 25 kHz) | ≤ 5 nA | 0.465, 0.469 | 0.467, 0.468 | 0.452, 0.460 | E |
+| dc_gain (50, 25 kHz) | 0.97 to 1.03 | 1.0000, 1.0002 | 1.0001, 1.0003 | 0.9976, 0.9977 | E |
+| gain_fo | ±0.5 dB | +0.0032 | +0.0049 | −0.0212 | E |
+| gain_2fo | ±1.0 dB | −0.015 | −0.0065 | −0.024 | E |
+| thd | ≤ −40 dBc | −80.5 | −81.8 | −73.6 | E |
+| thd_full (stretch) | ≤ −46 dBc | −73.5 | −74.2 | −67.7 | E |
+| clock_nonoverlap | ≥ 50 ns | 82.8 | 102.4 | 68.5 | E |
+| clock_overlap | ≥ 0.5 ns | 3.45 | 2.52 | 4.02 | E |
+| idd | ≤ 160 µA | 110.7 | | | E |
+| loop_pm (every loop and copier gate, ±1 µA) | ≥ 45° | 55.4 to 90.0 | 56.5 to 90.0 | 54.2 to 90.0 | E |
+| startup (from the ramp, from EN) | ≤ 50 µs | 30.1, 16.4 | ramp stopped at 10.82 µs (pending) | ramp stopped at 5.43 µs (pending) | E |
+| device_vgs, device_vgd | ≤ 3.3 V | | | 3.2796, 3.2789 | E |
+| rail_excursion | ≤ 0.3 V | | 0.1304 | 0.1204 | E |
+| headroom | ≥ 0.1 V | | 0.1043 | 0.1106 | E |
+| devices_off | ≤ 0 | | 0 | 0 | E |
+| offset_untrimmed, _trimmed, _held (16 samples, tt) | as locked | 13 samples run through: untrimmed −55.5 to −2.2 nA (mean −19.6 nA, σ 16.8 nA); trimmed −5.0 to +2.8 nA; held −12.0 to +9.6 nA. Samples 3 and 14 fail the parked operating point and sample 11's 85 °C held transient stops (pending) | | | E |
+| filter_function | 12.12 to 12.62 | 12.380 to 12.382 | 12.370 to 12.376 | 12.403 to 12.405 | E |
+| filter_settle | ≤ 40 cycles | 21 | 21 | 21 | E |
+| filter_tail | ≤ 5 nA | 0.455 to 0.457 | 0.398 to 0.464 | 0.409 to 0.416 | E |
+| filter_loop_pm | ≥ 45° | 71.1 to 87.0 | 72.5 to 86.1 | 69.7 to 84.9 | E |
+| filter_loop_gain_sec1, _sec2 | 4.5 to 5.0, 3.5 to 4.0 | 4.748, 3.749 | 4.749, 3.750 | 4.737, 3.743 | E |
+| bias_startup (from EN, from the ramp) | ≤ 50 µs | 16.8, 20.7 | 15.7, 20.3 | 18.2, 21.1 | E |
 | dr, model_match, logic_*, flow_* | as locked | not built | | | |
 
 Figures of other runs, all schematic:
 
 | Figure | Value | Run |
 |---|---|---|
-| cost a 50 kHz period at tt, `make cost` | lq_top 5.65 CPU-s, lq_filter alone 1.22 s, ratio 4.6 (576 + 189 points a period) | `make cost` on the repaired lean clock generator, run alone |
+| cost a 50 kHz period at tt, `make cost` | lq_top 5.65 CPU-s, lq_filter alone 1.22 s, ratio 4.6 (576 + 189 points a period) | `make cost` on the repaired lean clock generator, run alone, before the readers' 18 pF MIM |
+| the macro with the readers' 18 pF MIM against 5.4 pF, tt | 9.78 against 10.16 CPU-s a period, 576 + 189 and 577 + 190 points a period | two `costtop` runs side by side on a loaded machine |
 | the same before this work | lq_top 15.37 CPU-s, lq_filter alone 1.80 s, ratio 8.5 | `make cost` at b715f7e, 161-MOS clock generator, old DAC |
 | the macro with ideal phases in place of lq_clkgen, tt | about 5.6 CPU-s a period against 8.9 s with the clock generator, one run after the other on a shared machine | scratch copies of the `costtop` deck |
-| kick at IOUT when init ends, whole macro, tt, nominal, zero input | 19.6 nA, windows at cycles 17 to 20 and 25 to 28 0.9 nA apart (165 nA and 9.7 nA before) | scratch run of the macro, 64 cycles |
-| kick at IOUT, lq_filter alone with ideal phases, tt | 14.3 nA nominal | `signoff sim` of the `filterkick` design aid |
-| offset spread of lq_filter alone, 8 samples, 40 cycles, tt | σ 19.0 nA (σ 20.6 nA on the cells before the memory sinks' change, 162.8 nA before the resizing) | `make offset-spread` |
+| kick at IOUT when init ends, whole macro, tt, nominal, zero input | 19.6 nA, windows at cycles 17 to 20 and 25 to 28 0.9 nA apart (165 nA and 9.7 nA before) | scratch run of the macro, 64 cycles, on the cells before the readers' 18 pF MIM |
+| kick at IOUT, lq_filter alone with ideal phases, tt | 13.5 nA nominal (14.3 nA before the readers' 18 pF MIM) | `signoff sim` of the `filterkick` design aid |
+| offset spread of lq_filter alone, 8 samples, 40 cycles, tt | σ 19.05 nA, mean −10.4 nA (σ 19.0 nA before the readers' 18 pF MIM, 20.6 nA before the memory sinks' change, 162.8 nA before the resizing) | `make offset-spread` |
 | offset budget, root sum of squares at IOUT | 21.0 nA against 25 nA (computed from the kit's mismatch coefficients) | `doc/offset_budget.py` |
 | trim DAC, LSB and 7→8 DNL | 10.016, 9.892 and 10.122 nA (tt, slow_cold, fast_hot), DNL within 0.0031 LSB, settled to 1 nA within 5.4 µs | `trimdac` bench before the merge of the DAC work |
 
 What the runs show:
 
-- The lean clock generator's first cut stopped the slow_cold decks because two slow ramps were
-  read by fast gates that sat in their high-gain region for about 20 ns. With four chained
-  long-channel stages and wider U and V drivers every deck of run D ran through at slow_cold,
-  except the start-up deck's supply ramp (doc/notes/lean-clkgen.md).
-- The kick at the end of init came from memories and copiers that shared their node's current
-  unlike the running filter, and from VBN still settling when init ended. Matched memory sinks,
-  D1 memories at the copier length and an 8 µA VBN replica cut it to about 20 nA
-  (doc/notes/init-kick.md), so every first trim read of run D settled after 40 cycles.
-- The VDDA step at 85 °C sets off the filter's ring as the end of init does, and 30 cycles
-  after it the held read's windows were still about 1 nA apart, which failed 11 of the 16 trim
-  samples of run D by a few hundredths of a nA. The held read now comes 40 cycles after the
-  step; a `signoff sim` of samples 1 and 2 at tt then ran both through (sample 1: −12.5 nA
-  untrimmed, −3.0 nA trimmed, held −6.7 to 0.0 nA), and the other samples were not rerun
-  (doc/notes/trim-first-read.md).
+- The stab bench breaks the gate switch of every copier as well as each section at y. The least
+  margin, 54.2° at fast_hot, is at D1's copier gate, which both section loops pass (failure note
+  "Phase margin at D1's copier gate").
+- With the held read 40 cycles after the supply step, 13 of the 16 trim samples ran through in
+  run E, and all 13 lie inside the offset rows' limits. Samples 3 and 14 fail the parked
+  operating point at t = 0, as in run D, and sample 11's held transient at 85 °C stops 32.9 µs
+  after its start with "timestep too small" at IIN. On the cells with the readers' MIM at 5.4 pF
+  sample 11 runs through (`signoff/pending`).
+- The start-up deck's supply ramp stops at slow_cold (10.82 µs) and fast_hot (5.43 µs) in run E,
+  with trouble at IIN, and tt reads 30.1 and 16.4 µs. Which corners stop moves with small changes
+  of the circuit (`startup` in `signoff/pending`).
 - `make crossings` and `make sine300` were not run on the present cells.
 
 ## Getting started
@@ -161,13 +156,17 @@ flip at each edge.
 | Run | Periods | CPU time |
 |---|---|---|
 | `make cost`, lq_top / lq_filter alone, tt | 20 | 5.65 / 1.22 s a period, ratio 4.6 |
-| `.ci/run` on a fresh clone at 3d6d5f6, empty HOME, 8 cores | about 5,300 | 635 CPU-min (user, `/usr/bin/time`), 84 min wall |
-| one trim sample that runs through (trim search and two held transients), run D | about 195 | about 26 min |
-| step deck, both clock rates, a corner | 220 | about 26 min |
-| gain deck, a corner | 132 | about 14 min |
+| `.ci/run` on a fresh clone at ac49e9b (run E), empty HOME, 8 cores | not counted | 784 CPU-min (user, `/usr/bin/time`), 103 min wall |
+| `.ci/run` on a fresh clone at 3d6d5f6 (run D), the held read 30 cycles after the supply step | about 5,300 | 635 CPU-min, 84 min wall |
+| one trim sample that runs through (trim search and two held transients), run E | about 215 | about 29 to 31 min (process times seen during the run) |
+| step deck, both clock rates, tt | 220 | 2,531 s (`signoff sim` beside 5 to 7 other runs) |
+| THD deck, tt | 101 | 2,219 s (the same) |
+| gain deck, tt | 132 | 1,577 s (the same) |
+| stab bench, a corner | 2 × 16 and 36 AC sweeps | 425 to 486 s (`signoff sim`, three corners at once) |
 
 The records: the step lands in cycle 30 and runs 80 more at each clock rate, the gain records
 start at cycle 40 and the THD records at cycle 50, and a trim sample reads first after 40 cycles
-and again 40 cycles after the supply step. Run D took about 10.6 CPU-hours against the 4 CPU-hour
-budget (`ci_time` in `signoff/pending`) and 84 minutes of wall time against CI's two hours; the
-longer held read adds about 20 periods a trim sample, some 5 minutes of wall time on 8 cores.
+and again 40 cycles after the supply step. Run E took about 13.1 CPU-hours against the 4 CPU-hour
+budget (`ci_time` in `signoff/pending`) and 103 minutes of wall time against CI's two hours. It
+ran 13 trim samples through where run D ran 3, and those samples took about half of its CPU time.
+

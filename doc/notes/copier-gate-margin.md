@@ -41,3 +41,13 @@ the copier's. The stab bench then read 55.4° at tt, 56.5° at slow_cold and 54.
 its least margin, the breaks at y 70° or more, and every DC loop gain as before (`signoff sim`,
 each corner, schematic). The transient also moved to lq_top itself, since the probes' sources
 doubled its Newton iterations; the bench took 448 CPU-s at tt against 1,023 s.
+
+## What the fix moved
+
+Two whole-macro transients that stop at IIN moved with the larger MIM. In the fresh-clone run at
+ac49e9b the held transient of trim sample 11 at 85 °C stops 32.9 µs after its start, where the
+same sample on the 5.4 pF cells ran through (standalone trim bench with that run's header). The
+start-up deck's supply ramp now runs through at tt (30.1 µs) and stops at fast_hot (5.43 µs),
+where the 5.4 pF cells stopped at tt (run D) and read 30.9 µs at fast_hot (`signoff sim` of the
+deck at fast_hot on both cells). slow_cold stops in both. Neither row had a figure before or after, and
+the runaway at IIN is still open in the pending list.
