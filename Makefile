@@ -13,7 +13,7 @@ cells/lq_coef1.spice cells/lq_coef2.spice: cells/coef_units.py
 	python3 cells/coef_units.py
 cells/lq_clkgen.spice: cells/clkgen_gates.py
 	python3 cells/clkgen_gates.py
-benches/stab_sections.sp: benches/stab_sections.py $(wildcard cells/*.spice) cells/lq_coef1.spice cells/lq_coef2.spice cells/lq_clkgen.spice
+benches/stab_sections.sp: benches/stab_sections.py $(wildcard cells/*.spice)
 	python3 benches/stab_sections.py
 
 # README's test command: own tests, then the whole sign-off on every configuration
